@@ -1,0 +1,56 @@
+# Arecto build and checks
+
+CONFIG := signoff/arecto.toml
+CORNER ?= typ
+BENCH ?= converter
+JOBS ?= $(shell nproc)
+
+COSIM := build/cosim/sar_cosim.vvp
+RTL := rtl/sar_control.sv
+
+.PHONY: all build netlists cosim test logic converter sim signoff pending clean
+
+all: build
+
+# Build what the benches load, and a fresh copy of each generated netlist
+build: cosim build/gen/cdac_array.spice
+
+build/gen/cdac_array.spice: scripts/gen_cdac_array.tcl
+	@mkdir -p $(dir $@)
+	tclsh scripts/gen_cdac_array.tcl $@
+
+# Rewrite the committed netlists from their generators
+netlists:
+	tclsh scripts/gen_cdac_array.tcl circuits/cdac_array.spice
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/sar_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s sar_cosim $^
+
+# Run the project's own tests
+test: build
+	tclsh tests/run_tests.tcl
+
+# Run the logic bench (signoff's bench 'logic')
+logic:
+	tclsh tests/logic/run.tcl
+
+# Run the converter at typical and print its codes
+converter: build
+	signoff sim $(CONFIG) converter --corner typ -j $(JOBS)
+
+# Run one bench at one corner
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
+
+# Run the whole sign-off
+signoff: build
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

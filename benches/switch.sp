@@ -1,0 +1,157 @@
+Arecto bootstrapped sampling switch
+
+.include circuits/sample_switch.spice
+
+* conversion timing: sample high for two 833 ns cycles every 10 us
+.param tconv=10u thigh=1.6667u tlead=200n
+.param r0={tlead} r1={r0+tconv} r2={r1+tconv} r3={r2+tconv}
+.param r4={r3+tconv} r5={r4+tconv} r6={r5+tconv} r7={r6+tconv}
+.param f0={r0+thigh} f1={r1+thigh} f2={r2+thigh} f3={r3+thigh}
+.param f4={r4+thigh} f5={r5+thigh} f6={r6+thigh} f7={r7+thigh}
+.param tstop={f7+300n}
+.csparam r1={r1} r2={r2} r5={r5} r6={r6} r7={r7} f0={f0} f1={f1} tstop={tstop}
+
+* input levels and plate kicks
+.param vlow=0.04 vhigh=0.96
+.param kick=0.07
+.param tmove=25n tkick=1u tswap=2u trest=417n
+
+* supplies
+VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
+VSS VSS 0 0
+
+* input through 1 kOhm, 1 pF at the pin
+* Sequence: 0.04, 0.96, 0.04, then 0.96 and 0.04 onto a top plate kicked to the opposite rail, then 0.25, 0.5, 0.75.
+VINS vins 0 pwl(0 {vlow}
++ {f0+tmove} {vlow} {f0+tmove+1n} {vhigh}
++ {f1+tmove} {vhigh} {f1+tmove+1n} {vlow}
++ {f2+tswap} {vlow} {f2+tswap+1n} {vhigh}
++ {f3+tswap} {vhigh} {f3+tswap+1n} {vlow}
++ {f4+tswap} {vlow} {f4+tswap+1n} 0.25
++ {f5+tswap} 0.25 {f5+tswap+1n} 0.5
++ {f6+tswap} 0.5 {f6+tswap+1n} 0.75)
+RIN vins VIN 1k
+CIN VIN 0 1p
+
+* sample through a kit buffer, 1 ns edges at its input
+VSMP sample_drive 0 pwl(0 0
++ {r0} 0 {r0+1n} {vdd} {f0} {vdd} {f0+1n} 0
++ {r1} 0 {r1+1n} {vdd} {f1} {vdd} {f1+1n} 0
++ {r2} 0 {r2+1n} {vdd} {f2} {vdd} {f2+1n} 0
++ {r3} 0 {r3+1n} {vdd} {f3} {vdd} {f3+1n} 0
++ {r4} 0 {r4+1n} {vdd} {f4} {vdd} {f4+1n} 0
++ {r5} 0 {r5+1n} {vdd} {f5} {vdd} {f5+1n} 0
++ {r6} 0 {r6+1n} {vdd} {f6} {vdd} {f6+1n} 0
++ {r7} 0 {r7+1n} {vdd} {f7} {vdd} {f7+1n} 0)
+XBSMP SAMPLE sample_drive VDD 0 sg13g2_buf_1
+
+* switch under test
+XDUT VIN VOUT SAMPLE VDDA VSS sample_switch
+
+* top plate: 66 units as one cap_cmim of equal area, and 24 fF of comparator and wire load
+* The plates move during the hold of the third and fourth conversions to put the top plate at 0 V and
+* at 1 V when sample rises, and return to rest 417 ns later as the drivers do.
+XCTOP VOUT plates cap_cmim w=16.62u l=16.62u
+XCWT VOUT 0 cparasitic c=24f
+
+* start the floating top plate at the input, so the operating point converges when cold
+.ic v(VOUT)={vlow}
+VPLATES plates 0 pwl(0 0.5
++ {f2+tkick} 0.5 {f2+tkick+1n} {0.5-kick} {r3+trest} {0.5-kick} {r3+trest+1n} 0.5
++ {f3+tkick} 0.5 {f3+tkick+1n} {0.5+kick} {r4+trest} {0.5+kick} {r4+trest+1n} 0.5)
+
+* test current into the top plate late in each tracking phase that measures Ron
+.param itest=10u ton=900n toff=1.5u
+.csparam itest={itest} supply={vdd}
+ITEST 0 VOUT pwl(0 0
++ {r1+ton} 0 {r1+ton+5n} {itest} {r1+toff} {itest} {r1+toff+5n} 0
++ {r2+ton} 0 {r2+ton+5n} {itest} {r2+toff} {itest} {r2+toff+5n} 0
++ {r5+ton} 0 {r5+ton+5n} {itest} {r5+toff} {itest} {r5+toff+5n} 0
++ {r6+ton} 0 {r6+ton+5n} {itest} {r6+toff} {itest} {r6+toff+5n} 0
++ {r7+ton} 0 {r7+ton+5n} {itest} {r7+toff} {itest} {r7+toff+5n} 0)
+
+.control
+save v(vin) v(vout) v(sample) v(vdda) v(vss) v(xdut.sample_n) v(xdut.gate) v(xdut.boost_top)
++ v(xdut.boost_bottom) v(xdut.pgate) v(xdut.cascode)
+tran 1n $&tstop 0 10n
+
+* measure Ron at 0.04, 0.25, 0.5, 0.75 and 0.96 V
+let lsb = 7.1m
+let ron = vector(5)
+let start = vector(5)
+let start[0] = $&r2
+let start[1] = $&r5
+let start[2] = $&r6
+let start[3] = $&r7
+let start[4] = $&r1
+let across = v(vout) - v(vin)
+let overdrive = v(xdut.gate) - v(vin)
+let k = 0
+repeat 5
+  let t1 = start[k] + 700n
+  let t2 = start[k] + 850n
+  let t3 = start[k] + 1.3u
+  let t4 = start[k] + 1.45u
+  meas tran vbase avg across from=$&t1 to=$&t2
+  meas tran vload avg across from=$&t3 to=$&t4
+  let resistance = (vload - vbase) / itest
+  let ron[k] = resistance
+  echo "ron_ohm = $&resistance"
+  let k = k + 1
+end
+let spread = 100 * (vecmax(ron) - vecmin(ron)) / vecmin(ron)
+echo "ron_spread_pct = $&spread"
+
+* take the boost ratio from the overdrive at 0.04 V
+let t1 = $&r2 + 40n
+let t2 = $&r2 + 60n
+meas tran vboost avg overdrive from=$&t1 to=$&t2
+let ratio = vboost / supply
+echo "boost_ratio = $&ratio"
+
+* measure hold droop with the input at the other rail
+let t1 = $&f0 + 20n
+let t2 = t1 + 8.3u
+meas tran vheld_low find v(vout) at=$&t1
+meas tran vlate_low find v(vout) at=$&t2
+let droop = abs(vlate_low - vheld_low) / lsb
+echo "droop_lsb = $&droop"
+let t1 = $&f1 + 20n
+let t2 = t1 + 8.3u
+meas tran vheld_high find v(vout) at=$&t1
+meas tran vlate_high find v(vout) at=$&t2
+let droop = abs(vlate_high - vheld_high) / lsb
+echo "droop_lsb = $&droop"
+
+* find peak terminal voltages over every device
+* Entries in cell order: inverter NMOS and PMOS, main switch, helper, precharge, bottom plate, tie,
+* input, the three on the tie gate, cascode, pull-down.
+set gates   = ( sample sample xdut.gate xdut.sample_n xdut.gate xdut.sample_n xdut.pgate xdut.gate xdut.gate sample sample vdda xdut.sample_n )
+set drains  = ( xdut.sample_n xdut.sample_n vout vout vdda xdut.boost_bottom xdut.gate xdut.boost_bottom xdut.pgate xdut.pgate xdut.pgate xdut.gate xdut.cascode )
+set sources = ( vss vdda vin vin xdut.boost_top vss xdut.boost_top vin xdut.boost_bottom xdut.boost_bottom vdda xdut.cascode vss )
+let peak_gs = 0
+let peak_gd = 0
+let peak_ds = 0
+let k = 1
+repeat 13
+  let gs = vecmax(abs(v($gates[$&k]) - v($sources[$&k])))
+  let gd = vecmax(abs(v($gates[$&k]) - v($drains[$&k])))
+  let ds = vecmax(abs(v($drains[$&k]) - v($sources[$&k])))
+  if gs > peak_gs
+    let peak_gs = gs
+  end
+  if gd > peak_gd
+    let peak_gd = gd
+  end
+  if ds > peak_ds
+    let peak_ds = ds
+  end
+  let k = k + 1
+end
+echo "peak_vgs_v = $&peak_gs"
+echo "peak_vgd_v = $&peak_gd"
+echo "peak_vds_v = $&peak_ds"
+.endc
+
+.end

@@ -1,0 +1,469 @@
+// Conversion control testbench
+
+`timescale 1ns / 1ps
+
+module sar_control_tb;
+
+  localparam real         HALF_PERIOD = 416.667;
+  localparam real         LATCH_DELAY = 40.0;
+  localparam int          CYCLES = 12;
+  localparam int          WATCHDOG_CYCLES = 20000;
+  localparam int          MAX_REPORTS = 25;
+  localparam logic [31:0] REST = {8'h00, 8'hff, 8'h00, 8'hff};
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       comp_p = 1'b0;
+  logic       comp_n = 1'b1;
+  logic       sample;
+  logic       strobe_en;
+  logic       valid;
+  logic [7:0] pa, pb, na, nb;
+  logic [7:0] data;
+
+  int failures = 0;
+  int conversions = 0;
+
+  real overrange_inputs [0:5] = '{128.25, 131.5, 150.0, 191.75, 256.0, 1000.0};
+
+  sar_control dut (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .comp_p    (comp_p),
+    .comp_n    (comp_n),
+    .sample    (sample),
+    .strobe_en (strobe_en),
+    .pa        (pa),
+    .pb        (pb),
+    .na        (na),
+    .nb        (nb),
+    .data      (data),
+    .valid     (valid)
+  );
+
+  // Run the clock at 1.2 MHz
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Report a failure
+  function automatic void fail(input string message);
+    failures++;
+    if (failures <= MAX_REPORTS)
+      $display("  FAIL at %t: %s", $realtime, message);
+  endfunction
+
+  // Reference converter
+  function automatic real step_size(input int step);
+    case (step)
+      1: return 64.0;
+      2: return 28.0;
+      3: return 16.0;
+      4: return 8.0;
+      5: return 4.0;
+      6: return 4.0;
+      7: return 2.0;
+      8: return 1.0;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real redundancy(input int comparison);
+    case (comparison)
+      2: return 8.0;
+      3, 4, 5: return 4.0;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real ideal_residue(input real value, input int comparison);
+    real residue;
+    residue = value;
+    for (int step = 1; step < comparison; step++)
+      residue = (residue > 0.0) ? residue - step_size(step) : residue + step_size(step);
+    return residue;
+  endfunction
+
+  function automatic int ideal_code(input real value);
+    int code;
+    code = $rtoi($floor(value)) + 128;
+    return (code < 0) ? 0 : ((code > 255) ? 255 : code);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  // Plant: ideal sampler, CDAC and comparator, in LSB
+  real  input_lsb = 0.0;
+  real  held = 0.0;
+  int   comparison = 0;
+  int   flip_at = 0;
+  int   unresolved_at = 0;
+  logic unresolved_level = 1'b1;
+  logic settles = 1'b0;
+  real  residue_seen [1:9];
+  logic decision_seen [1:9];
+
+  // Shift the top-plate difference by the moved half-caps
+  function automatic real plate_shift();
+    real shift;
+    shift = 0.0;
+    for (int index = 0; index < 8; index++)
+      shift += step_size(index + 1) / 2.0
+             * ((na[index] === 1'b1 ? 1.0 : 0.0) - (pa[index] === 1'b1 ? 1.0 : 0.0)
+              + (nb[index] === 1'b1 ? 1.0 : 0.0) - (pb[index] === 1'b1 ? 1.0 : 0.0));
+    return shift;
+  endfunction
+
+  function automatic real top_difference();
+    return (sample === 1'b1) ? input_lsb : held + plate_shift();
+  endfunction
+
+  // Hold the input when the switches open
+  always @(negedge sample)
+    held = input_lsb - plate_shift();
+
+  // Restart the comparison count
+  always @(negedge sample or negedge rst_n)
+    comparison = 0;
+
+  // Compare in the low half of the clock
+  always @(negedge clk)
+    if (strobe_en === 1'b1 && rst_n === 1'b1) begin : compare
+      real  residue;
+      logic decision;
+      int   index;
+      comparison = comparison + 1;
+      index = comparison;
+      residue = top_difference();
+      decision = residue > 0.0;
+      if (index == flip_at)
+        decision = ~decision;
+      if (index >= 1 && index <= 9) begin
+        residue_seen[index] = residue;
+        decision_seen[index] = (index == unresolved_at) ? 1'b0 : decision;
+      end
+      #(LATCH_DELAY);
+      if (index == unresolved_at) begin
+        comp_p = unresolved_level;
+        comp_n = unresolved_level;
+      end else begin
+        comp_p = decision;
+        comp_n = ~decision;
+      end
+    end
+
+  // Track the cycle independently of the controller
+  // Reset leaves the controller at the end of cycle 1, so the first edge after release starts cycle 2.
+  int   cycle = 1;
+  logic dummy_pending = 1'b1;
+  logic checking = 1'b0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1)
+      cycle = (cycle + 1) % CYCLES;
+
+  always @(negedge rst_n) begin
+    cycle = 1;
+    dummy_pending = 1'b1;
+  end
+
+  // Watch every output bit for edges and glitches
+  wire [42:0] outputs = {sample, strobe_en, valid, data, pa, pb, na, nb};
+  logic [42:0] outputs_before;
+  int          toggles [0:42];
+  realtime     changed_at [0:42];
+  logic        reset_seen = 1'b0;
+
+  for (genvar index = 0; index < 43; index++) begin : watch
+    initial toggles[index] = 0;
+    always @(posedge outputs[index] or negedge outputs[index]) begin
+      toggles[index] = toggles[index] + 1;
+      changed_at[index] = $realtime;
+    end
+  end
+
+  always @(posedge rst_n or negedge rst_n)
+    reset_seen = 1'b1;
+
+  function automatic string output_name(input int index);
+    case (index)
+      42: return "sample";
+      41: return "strobe_en";
+      40: return "valid";
+      default:
+        if (index >= 32) return $sformatf("data[%0d]", index - 32);
+        else if (index >= 24) return $sformatf("pa[%0d]", index - 24);
+        else if (index >= 16) return $sformatf("pb[%0d]", index - 16);
+        else if (index >= 8) return $sformatf("na[%0d]", index - 8);
+        else return $sformatf("nb[%0d]", index);
+    endcase
+  endfunction
+
+  // Check the reset values
+  function automatic void check_reset_values(input string label);
+    if (sample !== 1'b0 || strobe_en !== 1'b0 || valid !== 1'b0 || data !== 8'h00)
+      fail($sformatf("%s: sample %b, strobe_en %b, valid %b, data %h in reset", label, sample, strobe_en, valid, data));
+    if ({pa, pb, na, nb} !== REST)
+      fail($sformatf("%s: controls %h in reset, rest is %h", label, {pa, pb, na, nb}, REST));
+  endfunction
+
+  // Check the timing table after one edge
+  function automatic void check_cycle(input logic rising, input logic [42:0] changed);
+    logic [31:0] moved;
+    logic [31:0] expected_moved;
+    int          step;
+    string       edge_name;
+    edge_name = rising ? "rising" : "falling";
+
+    if (sample !== (cycle <= 1))
+      fail($sformatf("sample is %b after the %s edge of cycle %0d", sample, edge_name, cycle));
+    if (strobe_en !== (cycle >= 2 && cycle <= 10))
+      fail($sformatf("strobe_en is %b after the %s edge of cycle %0d", strobe_en, edge_name, cycle));
+    if (valid !== (cycle == 11 && !dummy_pending))
+      fail($sformatf("valid is %b after the %s edge of cycle %0d%s", valid, edge_name, cycle,
+                     dummy_pending ? " of the dummy conversion" : ""));
+    if (changed[39:32] != 8'h00 && !(rising && cycle == 11 && !dummy_pending))
+      fail($sformatf("data changed on the %s edge of cycle %0d", edge_name, cycle));
+
+    // Plate controls
+    moved = changed[31:0];
+    if (rising && cycle >= 3 && cycle <= 10) begin
+      step = cycle - 2;
+      if (decision_seen[step])
+        expected_moved = (32'd1 << (24 + step - 1)) | (32'd1 << (step - 1));
+      else
+        expected_moved = (32'd1 << (16 + step - 1)) | (32'd1 << (8 + step - 1));
+      if (moved !== expected_moved)
+        fail($sformatf("step %0d (d = %b) moved controls %h, expected %h", step, decision_seen[step], moved, expected_moved));
+      else if ((({pa, pb, na, nb} ^ REST) & expected_moved) !== expected_moved)
+        fail($sformatf("step %0d moved its controls towards rest", step));
+    end else if (!rising && cycle == 0) begin
+      if ({pa, pb, na, nb} !== REST)
+        fail($sformatf("controls %h after the falling edge of cycle 0, rest is %h", {pa, pb, na, nb}, REST));
+    end else if (moved != 32'h0) begin
+      fail($sformatf("controls %h moved on the %s edge of cycle %0d", moved, edge_name, cycle));
+    end
+
+    // Top plates at mid-level before the switches close
+    if (!rising && cycle == 11 && settles && magnitude(top_difference()) > 1.0)
+      fail($sformatf("top-plate difference %.2f LSB before sampling", top_difference()));
+
+    if (rising && cycle == 0)
+      dummy_pending = 1'b0;
+  endfunction
+
+  // Inspect the outputs 1 ns after every clock edge
+  always @(clk) begin : inspect
+    realtime     edge_time;
+    logic        rising;
+    logic [42:0] changed;
+    edge_time = $realtime;
+    rising = clk;
+    #1;
+    changed = outputs ^ outputs_before;
+    if (checking) begin
+      if ($isunknown(outputs))
+        fail($sformatf("unknown output bits %b", outputs));
+      for (int index = 0; index < 43; index++)
+        if (toggles[index] > 1)
+          fail($sformatf("%s glitched (%0d changes at one edge)", output_name(index), toggles[index]));
+        else if (toggles[index] == 1 && !reset_seen && changed_at[index] != edge_time)
+          fail($sformatf("%s changed at %t, off the clock edge", output_name(index), changed_at[index]));
+      if (rst_n !== 1'b1)
+        check_reset_values("reset held");
+      else if (!reset_seen)
+        check_cycle(rising, changed);
+    end
+    outputs_before = outputs;
+    for (int index = 0; index < 43; index++)
+      toggles[index] = 0;
+    reset_seen = 1'b0;
+  end
+
+  // Wait for the switches to close, then set the input
+  task automatic start_conversion(input real value, input int flip, input int unresolved, input logic level,
+                                  input logic in_range, input string label, output logic started);
+    int edges;
+    edges = 0;
+    do begin
+      @(negedge clk);
+      edges++;
+    end while (sample !== 1'b1 && edges < 2 * CYCLES + 2);
+    started = (sample === 1'b1);
+    if (!started) begin
+      fail($sformatf("%s: sampling never started", label));
+      return;
+    end
+    input_lsb = value;
+    flip_at = flip;
+    unresolved_at = unresolved;
+    unresolved_level = level;
+    settles = in_range;
+  endtask
+
+  // Convert one input and check its code
+  task automatic convert(input real value, input int flip, input int unresolved, input logic level,
+                         input int expected, input string label);
+    logic started;
+    int   edges;
+    real  expected_residue;
+    expected_residue = (flip > 0) ? ideal_residue(value, flip) : 0.0;
+    start_conversion(value, flip, unresolved, level,
+                     value > -128.0 && value < 128.0 && expected == ideal_code(value), label, started);
+    if (!started)
+      return;
+
+    // Wait for the code
+    edges = 0;
+    do begin
+      @(negedge clk);
+      edges++;
+    end while (valid !== 1'b1 && edges < CYCLES + 2);
+    conversions++;
+    if (valid !== 1'b1)
+      fail($sformatf("%s: no valid for input %.2f LSB", label, value));
+    else if (data !== expected)
+      fail($sformatf("%s: input %.2f LSB gave code %0d, expected %0d", label, value, data, expected));
+    if (flip > 0 && residue_seen[flip] != expected_residue)
+      fail($sformatf("%s: residue %.2f LSB at comparison %0d, reference %.2f", label, residue_seen[flip], flip,
+                     expected_residue));
+  endtask
+
+  // Assert reset inside a conversion
+  task automatic interrupt(input real value, input int at_cycle, input real delay, input int hold_cycles,
+                           input string label);
+    logic started;
+    int   edges;
+    start_conversion(value, 0, 0, 1'b1, 1'b1, label, started);
+    if (!started)
+      return;
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end while (cycle != at_cycle && edges < CYCLES + 2);
+    #(delay - 1.0);
+    rst_n = 1'b0;
+    flip_at = 0;
+    unresolved_at = 0;
+    #1;
+    check_reset_values(label);
+    repeat (hold_cycles) @(posedge clk);
+    @(negedge clk);
+    #200;
+    rst_n = 1'b1;
+  endtask
+
+  // Print the progress of a group
+  task automatic report_group(input string group, input int first_conversion, input int first_failures);
+    $display("  %s: %0d conversions, %0d failures", group, conversions - first_conversion,
+             failures - first_failures);
+  endtask
+
+  // Stop a bench that hangs
+  initial begin : watchdog
+    repeat (WATCHDOG_CYCLES) @(posedge clk);
+    fail($sformatf("watchdog: bench still running after %0d cycles", WATCHDOG_CYCLES));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // Run the cases
+  initial begin : cases
+    int  first_conversion;
+    int  first_failures;
+    real value;
+    real residue;
+
+    $timeformat(-9, 1, " ns", 0);
+    $display("logic: conversion control testbench");
+
+    // Power-up reset
+    // Checking starts after the first edge in reset, once the outputs have left X.
+    #10;
+    rst_n = 1'b0;
+    #1;
+    check_reset_values("power-up reset");
+    held = 0.0;
+    @(posedge clk);
+    #2;
+    checking = 1'b1;
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    #200;
+    rst_n = 1'b1;
+
+    // Every code centre
+    $display("logic: code centres");
+    first_conversion = conversions;
+    first_failures = failures;
+    for (int code = 0; code < 256; code++)
+      convert(code - 127.5, 0, 0, 1'b0, code, "code centre");
+    report_group("code centres", first_conversion, first_failures);
+
+    // Both sides of every code edge
+    $display("logic: code edges at 0.25 LSB");
+    first_conversion = conversions;
+    first_failures = failures;
+    for (int index = 0; index < 512; index++) begin
+      value = -127.75 + 0.5 * index;
+      convert(value, 0, 0, 1'b0, ideal_code(value), "code edge");
+    end
+    report_group("code edges", first_conversion, first_failures);
+
+    // Overrange inputs
+    $display("logic: overrange inputs");
+    first_conversion = conversions;
+    first_failures = failures;
+    foreach (overrange_inputs[index]) begin
+      convert(overrange_inputs[index], 0, 0, 1'b0, 255, "overrange high");
+      convert(-overrange_inputs[index], 0, 0, 1'b0, 0, "overrange low");
+    end
+    report_group("overrange", first_conversion, first_failures);
+
+    // Wrong decisions within the redundancy
+    $display("logic: wrong decisions within the redundancy");
+    for (int flip = 2; flip <= 5; flip++) begin
+      first_conversion = conversions;
+      first_failures = failures;
+      for (int index = 0; index < 512; index++) begin
+        value = -127.75 + 0.5 * index;
+        residue = ideal_residue(value, flip);
+        if (residue > -redundancy(flip) && residue < redundancy(flip))
+          convert(value, flip, 0, 1'b0, ideal_code(value), $sformatf("wrong decision at comparison %0d", flip));
+      end
+      report_group($sformatf("comparison %0d", flip), first_conversion, first_failures);
+    end
+
+    // Unresolved latch
+    $display("logic: unresolved comparator latch");
+    first_conversion = conversions;
+    first_failures = failures;
+    convert(0.5, 0, 1, 1'b1, 127, "both latch outputs high at comparison 1");
+    convert(0.5, 0, 1, 1'b0, 127, "both latch outputs low at comparison 1");
+    convert(-0.5, 0, 1, 1'b1, 127, "both latch outputs high at comparison 1, negative input");
+    convert(93.5, 0, 3, 1'b1, 221, "both latch outputs high at comparison 3");
+    report_group("unresolved latch", first_conversion, first_failures);
+
+    // Reset inside a conversion
+    $display("logic: reset inside a conversion");
+    first_conversion = conversions;
+    first_failures = failures;
+    interrupt(37.25, 6, 200.0, 2, "reset in cycle 6");
+    convert(-81.75, 0, 0, 1'b0, 46, "first code after reset in cycle 6");
+    convert(100.25, 0, 0, 1'b0, 228, "second code after reset in cycle 6");
+    interrupt(-120.75, 0, 600.0, 1, "reset in cycle 0");
+    convert(12.25, 0, 0, 1'b0, 140, "first code after reset in cycle 0");
+    interrupt(64.75, 11, 100.0, 3, "reset in cycle 11");
+    convert(-0.25, 0, 0, 1'b0, 127, "first code after reset in cycle 11");
+    interrupt(-3.25, 2, 500.0, 1, "reset in cycle 2");
+    convert(127.75, 0, 0, 1'b0, 255, "first code after reset in cycle 2");
+    report_group("reset", first_conversion, first_failures);
+
+    $display("logic: %0d conversions checked", conversions);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
