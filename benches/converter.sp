@@ -37,8 +37,15 @@ RINN vinns VINN 1k
 CINP VINP 0 1p
 CINN VINN 0 1p
 
-* clock with 1 ns edges, rising at half a period
-VCLK clk 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* clock with 1 ns edges through 100 Ohm, rising at half a period
+* Each edge is drawn in ten steps so that no long time step falls inside it;
+* a plain pulse stopped the run with 'timestep too small' at fast_hot.
+VCLK clock 0 pwl(0 0 {tclk/2} 0
++ {tclk/2+0.1n} {0.1*vdd} {tclk/2+0.2n} {0.2*vdd} {tclk/2+0.3n} {0.3*vdd} {tclk/2+0.4n} {0.4*vdd} {tclk/2+0.5n} {0.5*vdd} {tclk/2+0.6n} {0.6*vdd} {tclk/2+0.7n} {0.7*vdd} {tclk/2+0.8n} {0.8*vdd} {tclk/2+0.9n} {0.9*vdd} {tclk/2+1.0n} {1.0*vdd}
++ {tclk-1n} {vdd}
++ {tclk-1n+0.1n} {0.9*vdd} {tclk-1n+0.2n} {0.8*vdd} {tclk-1n+0.3n} {0.7*vdd} {tclk-1n+0.4n} {0.6*vdd} {tclk-1n+0.5n} {0.5*vdd} {tclk-1n+0.6n} {0.4*vdd} {tclk-1n+0.7n} {0.3*vdd} {tclk-1n+0.8n} {0.2*vdd} {tclk-1n+0.9n} {0.1*vdd} {tclk-1n+1.0n} {0.0*vdd}) r=0
+RCLK clock clk 100
+XCWCK clk 0 cparasitic c=2f
 
 * reset released on a falling clock edge
 VRST rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})

@@ -2,15 +2,39 @@
 
 .subckt comparator INP INN STROBE COMP_P COMP_N VDDA VSS
 
+* preamplifier bias, 0.24 uA at typical
+* A resistor from VDDA sets the current, so there is no second operating point to start from.
+XRB1 VDDA rb1 VSS rhigh w=0.5u l=330u
+XRB2 rb1 rb2 VSS rhigh w=0.5u l=330u
+XRB3 rb2 rb3 VSS rhigh w=0.5u l=330u
+XRB4 rb3 nbias VSS rhigh w=0.5u l=330u
+* long channel for a mirror that tracks the tail over VDDA
+XMB nbias nbias VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* preamplifier
+* The pair is biased all the time, so no channel charge is switched onto the
+* top plates at the strobe. The StrongARM pair alone kicked the plate common
+* mode by 40 to 68 mV in the converter.
+* twice the bias device, 0.49 uA at typical
+XMPT ptail nbias VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L of 0.5 um keeps Vth near 0.38 V at slow_cold under the 0.5 V common mode,
+* and 1 um2 a device sets an offset sigma near 6 mV
+XMP1 pre_n INP ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP2 pre_p INN ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1.24 MOhm loads drop about 0.3 V, for a gain near 7 that tracks over the corners
+XRL1A VDDA rl1 VSS rhigh w=0.5u l=210u
+XRL1B rl1 pre_n VSS rhigh w=0.5u l=210u
+XRL2A VDDA rl2 VSS rhigh w=0.5u l=210u
+XRL2B rl2 pre_p VSS rhigh w=0.5u l=210u
+
 * tail switch
 * minimum length and 1 um, so the tail falls to VSS within about 0.1 ns of the strobe edge
 XM0 tail STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair
-* L of 0.5 um keeps Vth near 0.38 V at slow_cold under the 0.5 V common mode,
-* and 1 um2 a device gives about 5.5 mV of offset sigma for the pair
-XM1 xp INP tail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2 xn INN tail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* latch input pair on the preamplifier outputs
+* 0.5 um2 a device; the preamplifier's gain of about 7 divides its offset
+XM1 xp pre_p tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 xn pre_n tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regenerative NMOS pair
 * 0.5 um2 a device, so its mismatch adds about 1.2 mV sigma at the input
@@ -47,6 +71,8 @@ XM17 COMP_N COMP_P sn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 XM18 sn ln VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * wiring
+XCWPP pre_p VSS cparasitic c=2f
+XCWPN pre_n VSS cparasitic c=2f
 XCWXP xp VSS cparasitic c=0.5f
 XCWXN xn VSS cparasitic c=0.5f
 XCWLP lp VSS cparasitic c=1f

@@ -114,3 +114,15 @@ covers it.
        bench and the model's block runs are to use the extracted array at
        every corner.
      - listed on the pending list
+
+Changes after the review
+------------------------
+
+The comparator gained a continuously biased preamplifier in front of its
+StrongARM latch, because the latch's input pair on the top plates moved the
+common mode by up to 68 mV (see the design notes). This changes the
+comparator's architecture and its power budget (about 0.9 uW more at
+typical). The change has not had an independent review. It was checked by
+the converter bench at the three corners, the 40-sample offset bench, the
+noise estimate and an overdrive-recovery run by hand (0.5 LSB after 300 mV of
+the other sign, correct at every corner).
