@@ -11,7 +11,7 @@ Arecto CDAC settling
 
 * timing: 1.2 MHz, steps on rising edges, strobe at the falling edge
 .param tclk=833.333n
-.param ts1=50n
+.param ts1=300n
 .param tu0={ts1+2*tclk}
 .param tu1={tu0+tclk} tu2={tu0+2*tclk} tu3={tu0+3*tclk} tu4={tu0+4*tclk}
 .param tu5={tu0+5*tclk} tu6={tu0+6*tclk} tu7={tu0+7*tclk} tu8={tu0+8*tclk}
@@ -120,7 +120,9 @@ XDUT VDDA 0 VREF VINP VINN sample strobe
 XLP comp_p_load comp_p VDD 0 sg13g2_buf_1
 XLN comp_n_load comp_n VDD 0 sg13g2_buf_1
 
-.tran 0.5n {td8+tclk} 0 2n
+* start from power-up: the operating point of the latches and the bootstrap
+* has no unique solution, and the first sampling phase settles every node
+.tran 0.5n {td8+tclk} 0 2n uic
 
 * differential top plate before the first step, at each strobe and settled
 .meas tran base_up find par('v(xdut.topp)-v(xdut.topn)') at={tu1-30n}

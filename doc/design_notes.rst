@@ -131,3 +131,12 @@ False failures under Verilator
 The logic bench passed in Icarus but failed under Verilator, which treats
 ``always @(signal)`` blocks as combinational logic. The bench's monitors now
 use edge sensitivity, and the Icarus results did not change.
+
+Settling bench operating point
+------------------------------
+
+With the preamplified comparator, the settling bench's operating point failed
+at typical after gmin and source stepping (singular matrix at floating bottom
+plates and divider nodes). The bench now starts from power-up with ``uic``,
+like the converter bench, and its first sampling phase begins at 300 ns so
+that the bootstrap capacitor is charged before the switch first closes.
