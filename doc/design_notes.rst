@@ -105,7 +105,7 @@ the input at the other rail is 1.1 LSB at fast_hot against 0.25 LSB, because
 the off current is about 0.5 nA/um at ff and 85 C, six times what the plan
 assumed. A width of 0.2 um would meet the droop rule at 10 to 12 kOhm of Ron,
 and a stacked pair of 1.56 um switches gave 0.69 LSB in a hand run. The
-converter's fit error stays within 0.46 LSB at every corner with the present
+converter's fit error stays within 0.47 LSB at every corner with the present
 switch, so the choice is left for the model's SNDR runs. Both rules stay on the
 pending list.
 

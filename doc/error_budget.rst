@@ -47,17 +47,17 @@ term has been checked against the 45 dB row.
      - Ron 1.0 to 2.9 kOhm (switch bench), so tracking distortion is below
        0.02 LSB. Hold droop with an input at the other rail is 1.1 LSB at
        fast_hot (switch bench), four times the peak bound; the converter's
-       fit error at fast_hot is still 0.45 LSB
+       fit error at fast_hot is still 0.47 LSB
      - sndr, linearity, switch_droop
    * - settling
      - 0.10 LSB
      - 0.25 LSB at the strobe
-     - 0.041 LSB worst (fast_hot), settling bench, all 16 steps
+     - 0.035 LSB worst (fast_hot), settling bench, all 16 steps
      - sndr, settling
    * - divider loading
      - 0.03 LSB
      - 0.05 LSB on the fractional steps
-     - steps 7 and 8 within 0.09 LSB of 2 and 1 at every corner (settling
+     - steps 7 and 8 within 0.08 LSB of 2 and 1 at every corner (settling
        bench); at fast_hot most of that is hold leakage, not the divider
      - sndr, settling, step7_size, step8_size
    * - total
@@ -74,7 +74,8 @@ term has been checked against the 45 dB row.
    * - common-mode excursion
      -
      - 15 mV, offset change within 0.1 LSB
-     - see the results table in the README (converter bench)
+     - 7.7 to 11.2 mV, continuous from the fall of sample to the last
+       strobe (converter bench, three corners)
      - cm_excursion
 
 Linearity
@@ -82,9 +83,9 @@ Linearity
 
 The linearity row adds peaks: quantization 0.5 LSB, leakage 0.25 LSB,
 settling 0.25 LSB, divider 0.05 LSB and common mode 0.1 LSB, so 1.15 LSB
-against 1.5 LSB. The transistor runs of this release give at most 0.46 LSB
-of distance from the best-fit line at any corner, with the 1.1 LSB droop of
-the worst switch case included in the circuit.
+against 1.5 LSB. The transistor runs of this release give at most 0.47 LSB
+of distance from the best-fit line (at fast_hot), with the present switch,
+whose worst-case droop is 1.1 LSB, in the circuit.
 
 Hold leakage
 ------------
@@ -95,7 +96,7 @@ and the input at the other, because the off current of the kit's low-voltage
 NMOS is near 0.5 nA/um at ff and 85 C with the gate at VSS. In a DC
 conversion the held plate moves toward mid-scale during the steps, so the
 drain-source voltage of the off switch is at most half of that worst case,
-and the converter's fit error at fast_hot stays at 0.45 LSB. The model will
+and the converter's fit error at fast_hot stays at 0.47 LSB. The model will
 take the droop from the block runs, so the sndr row will judge it at the
 -0.5 dBFS amplitude.
 
@@ -123,4 +124,5 @@ Power
      - included in the total below
    * - total (VDDA and VREF)
      - 0.9 uW
-     - see the results table in the README (converter bench)
+     - 1.42 uW at typical over eight whole conversions (converter bench),
+       under the 2 uW stretch row

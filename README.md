@@ -33,7 +33,26 @@ run named beside it. A row of the specification is met only at a last line
 of `SIGNOFF PASS` from `signoff run`; this release ends `SIGNOFF OPEN`,
 because the model, the drawn array and the logic flow are not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | View | Run |
+| --- | --- | --- | --- | --- | --- |
+| function_typical (fit error) | at most 1.5 LSB | 0.39 LSB, codes 13, 46, 79, 111, 144, 177, 209, 242 | typ | schematic | `signoff sim signoff/arecto.toml converter --corner typ` |
+| linearity (fit error) | at most 1.5 LSB | 0.47 LSB (typ 0.39, slow_cold 0.39) | fast_hot | schematic | `signoff sim ... converter` at each corner |
+| cm_excursion | at most 15 mV | 11.2 mV (typ 9.0, slow_cold 7.7) | fast_hot | schematic | `signoff sim ... converter` at each corner |
+| settling | at most 0.25 LSB | 0.035 LSB (typ 0.001, slow_cold 0.0001) | fast_hot | schematic | `signoff sim ... settling` at each corner |
+| offset (sigma of 40 samples) | at most 8 mV | 6.56 mV | typ | schematic | `signoff sim signoff/arecto.toml offset --corner typ` |
+| power | at most 4 uW | 1.42 uW | typ | schematic | `signoff sim ... converter --corner typ` |
+| power_stretch | at most 2 uW (stretch) | 1.42 uW | typ | schematic | `signoff sim ... converter --corner typ` |
+| sndr | at least 45 dB | not measured: the model is not built yet | | model | |
+| sndr_stretch | at least 48 dB (stretch) | not measured | | model | |
+| agreement | at most 1 LSB | not measured: the model is not built yet | | model | |
+| logic_bench | 0 failures | 0 of 1301 conversions | | RTL | `make -s logic` (the logic bench) |
+| logic_reset | 0 unknown outputs | 0 | | RTL | `make -s logic` |
+| flow rows | no violation, no negative slack | not measured: the flow is not built yet | | | |
+
+The converter's fitted gain is 0.998 to 1.003 of the design LSB (7.15 mV) and
+its offset -0.01 to 0.11 LSB, untrimmed, over the three corners. The
+converter runs were made with the comparator and clock as committed; the
+final CI run of this release repeats every figure.
 
 The project's own rows (step sizes, gain, switch and comparator rules) are
 listed with their figures in `build/signoff/arecto/spec/table.md` after a run.
@@ -88,7 +107,7 @@ the kit's 1.65 V after a reset in the middle of a conversion.
 
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
-| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs | WALL_CONVERTER |
+| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs | about 8 to 9 min |
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
 | switch | bootstrapped switch: Ron, droop, boost ratio, device stress | about 4 s |
