@@ -140,3 +140,13 @@ at typical after gmin and source stepping (singular matrix at floating bottom
 plates and divider nodes). The bench now starts from power-up with ``uic``,
 like the converter bench, and its first sampling phase begins at 300 ns so
 that the bootstrap capacitor is charged before the switch first closes.
+
+Time step too small in the converter at fast_hot
+------------------------------------------------
+
+The converter run at fast_hot stopped at 45.4 us, on a rising clock edge,
+with "timestep too small". The clock was a plain pulse with 1 ns edges fed
+straight into the kit inverter and the bridge. The clock now comes through
+100 Ohm with 2 fF at the pin, and each edge is drawn as ten PWL steps, as the
+offset bench does. The run then finished at every corner, and typical and
+slow_cold gave the same figures as before to within 0.01 LSB and 0.1 mV.

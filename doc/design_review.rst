@@ -104,7 +104,8 @@ covers it.
        mid tap for d = 0 gives a 1 LSB step and about 32 missing codes.
      - minor
      - The settling bench steps every stage with d = 1 and with d = 0 and
-       prints all 16 errors and sizes, each held to its limit.
+       prints all 16 errors and sizes, each held to its limit. The model,
+       not built yet, is to take separate sizes for the two directions.
      - settling row; rows step1_size to step8_size
    * - R3
      - Only the settling row is assigned to the extracted array, so an

@@ -65,8 +65,8 @@ Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. Then, from a fresh clone:
 
 | What | Command |
 | --- | --- |
-| Run the converter at typical and print its codes | `make converter` |
-| Run the project's tests | `make test` |
+| Run the converter at typical and print its codes | `apt-get install -y make tcl && make converter` |
+| Run the project's tests | `apt-get install -y make tcl && make test` |
 
 `make signoff` runs the whole sign-off; `bash .ci/run` does what CI does.
 
