@@ -150,3 +150,14 @@ straight into the kit inverter and the bridge. The clock now comes through
 100 Ohm with 2 fF at the pin, and each edge is drawn as ten PWL steps, as the
 offset bench does. The run then finished at every corner, and typical and
 slow_cold gave the same figures as before to within 0.01 LSB and 0.1 mV.
+
+Common-mode window one strobe short
+-----------------------------------
+
+The converter figures ended each common-mode window at the last strobe fall
+before valid rose. In the bench the last strobe falls about 0.2 ns after
+valid rises (valid comes from the bridge, the strobe from the kit clock
+gate), so the window stopped one strobe early and left out the ninth
+decision's kickback. The window now runs to the last strobe before the next
+sample, and a test with valid rising inside the last strobe covers it. The
+three corners' figures did not change by more than 0.01 mV.

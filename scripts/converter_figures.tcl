@@ -60,7 +60,9 @@ proc converter::figures {path vdd} {
         lappend inputs [expr {[measure::value_at $times $signal(vinp) $start] - [measure::value_at $times $signal(vinn) $start]}]
 
         # Measure the common mode up to the end of the last strobe
-        set last [lindex [lmap t $strobe_falls {expr {$t > $start && $t < $valid ? $t : [continue]}}] end]
+        # The last strobe falls a fraction of a nanosecond after valid rises, so
+        # the window looks for strobes up to the next sample, not up to valid.
+        set last [lindex [lmap t $strobe_falls {expr {$t > $start && $t < $next ? $t : [continue]}}] end]
         if {$last eq ""} {
             error "the conversion from $start has no strobe"
         }

@@ -69,7 +69,7 @@ test settling-no-log {a missing log fails} -body {
 } -returnCodes error -match glob -result {*couldn't open*}
 
 # Write a converter record: one conversion a 12-cycle frame, codes set by hand
-proc converter_record {path codes inputs {kick 0.0} {missing_valid -1}} {
+proc converter_record {path codes inputs {kick 0.0} {missing_valid -1} {kick_at {5 2}} {early_valid 0}} {
     set period 1.0
     set handle [open $path w]
     puts $handle "time topp topn vinp vinn sample strobe valid d7 d6 d5 d4 d3 d2 d1 d0 gatep gaten"
@@ -82,8 +82,12 @@ proc converter_record {path codes inputs {kick 0.0} {missing_valid -1}} {
             set quarter [expr {$step % 4}]
             set sample [expr {$cycle < 2 ? 1.2 : 0.0}]
             set strobe [expr {$cycle >= 2 && $cycle <= 10 && $quarter >= 2 ? 1.2 : 0.0}]
-            set valid [expr {$cycle == 11 && $conversion != $missing_valid && $quarter >= 1 && $quarter <= 2 ? 1.2 : 0.0}]
-            set common [expr {$cycle == 5 && $quarter == 2 ? 0.5 + $kick : 0.5}]
+            set valid_on [expr {$cycle == 11 && $quarter >= 1 && $quarter <= 2}]
+            if {$early_valid} {
+                set valid_on [expr {($cycle == 10 && $quarter == 3) || ($cycle == 11 && $quarter <= 1)}]
+            }
+            set valid [expr {$valid_on && $conversion != $missing_valid ? 1.2 : 0.0}]
+            set common [expr {[list $cycle $quarter] eq $kick_at ? 0.5 + $kick : 0.5}]
             set line [list $time [expr {$common + 0.1}] [expr {$common - 0.1}] [expr {0.5 + $input / 2}] [expr {0.5 - $input / 2}] $sample $strobe $valid]
             for {set bit 7} {$bit >= 0} {incr bit -1} {
                 lappend line [expr {$cycle == 11 && ($code >> $bit) & 1 ? 1.2 : 0.0}]
@@ -125,6 +129,12 @@ test converter-kick {a 12 mV common-mode kick inside the window is seen} -body {
     converter_record $path {10 128 240} {-0.8 0.0 0.8} 0.012
     lmap e [dict get [converter::figures $path 1.2] cm_excursion_mv] {format %.1f $e}
 } -result {12.0 12.0 12.0}
+
+test converter-last-strobe {a kick in the last strobe counts when valid rises before that strobe ends} -body {
+    set path [file join $scratch c8.dat]
+    converter_record $path {10 128 240} {-0.8 0.0 0.8} 0.009 -1 {10 3} 1
+    lmap e [dict get [converter::figures $path 1.2] cm_excursion_mv] {format %.1f $e}
+} -result {9.0 9.0 9.0}
 
 test converter-count {a conversion with no valid pulse is dropped and the count fails} -body {
     set path [file join $scratch c5.dat]
