@@ -1,5 +1,6 @@
 # Arecto build and checks
 
+SHELL := /bin/bash
 CONFIG := signoff/arecto.toml
 CORNER ?= typ
 BENCH ?= converter
@@ -39,7 +40,11 @@ logic:
 
 # Run the converter at typical and print its codes
 converter: build
-	signoff sim $(CONFIG) converter --corner typ -j $(JOBS)
+	signoff sim $(CONFIG) converter --corner typ -j $(JOBS) --out build/signoff/converter
+	@echo "input (mV) and code of each conversion:"
+	@paste -d ' ' \
+	    <(sed -n 's/^input_mv = //p' build/signoff/converter/spec/converter/typ/post.log) \
+	    <(sed -n 's/^code = //p' build/signoff/converter/spec/converter/typ/post.log)
 
 # Run one bench at one corner
 sim: build
