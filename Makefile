@@ -39,12 +39,15 @@ logic:
 	tclsh tests/logic/run.tcl
 
 # Run the converter at typical and print its codes
+# signoff sim also exits non-zero for the agreement row, which waits for the
+# model, so the codes themselves decide: eight of them or a failure.
+CODES := build/signoff/converter/spec/converter/typ/post.log
 converter: build
-	signoff sim $(CONFIG) converter --corner typ -j $(JOBS) --out build/signoff/converter
+	rm -f $(CODES)
+	-signoff sim $(CONFIG) converter --corner typ -j $(JOBS) --out build/signoff/converter
+	@test "$$(grep -c '^code = ' $(CODES) 2>/dev/null)" = 8 || { echo "the converter gave no eight codes"; exit 1; }
 	@echo "input (mV) and code of each conversion:"
-	@paste -d ' ' \
-	    <(sed -n 's/^input_mv = //p' build/signoff/converter/spec/converter/typ/post.log) \
-	    <(sed -n 's/^code = //p' build/signoff/converter/spec/converter/typ/post.log)
+	@paste -d ' ' <(sed -n 's/^input_mv = //p' $(CODES)) <(sed -n 's/^code = //p' $(CODES))
 
 # Run one bench at one corner
 sim: build
