@@ -37,12 +37,12 @@ XM1 xp pre_p tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM2 xn pre_n tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regenerative NMOS pair
-* 0.5 um2 a device, so its mismatch adds about 1.2 mV sigma at the input
+* 0.5 um2 a device; its mismatch reaches the input divided by the preamplifier's gain
 XM3 lp ln xp VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 ln lp xn VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regenerative PMOS pair
-* turns on last, so 0.3 um2 is enough (about 0.6 mV sigma at the input)
+* turns on last, so 0.3 um2 is enough
 XM5 lp ln VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6 ln lp VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

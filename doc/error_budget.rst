@@ -114,7 +114,8 @@ Power
      - 0.45 uW (2.2 MOhm string, calculated from the typical run)
    * - comparator
      - 0.1 uW
-     - 0.07 uW for the latch (offset bench), plus about 0.88 uW for the
+     - 0.07 uW for the latch (offset bench, run before the preamplifier was
+       added), plus about 0.88 uW for the
        preamplifier and its bias
    * - bootstrap
      - 0.1 uW
