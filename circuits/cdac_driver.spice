@@ -1,5 +1,14 @@
 * CDAC bottom-plate drivers
 
+.subckt cdac_driver pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
++ na0 na1 na2 na3 na4 na5 na6 na7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
++ bpa1 bpa2 bpa3 bpa4 bpa5 bpa6 bpa7 bpa8 bpb1 bpb2 bpb3 bpb4 bpb5 bpb6 bpb7 bpb8
++ bna1 bna2 bna3 bna4 bna5 bna6 bna7 bna8 bnb1 bnb2 bnb3 bnb4 bnb5 bnb6 bnb7 bnb8
++ VREF VR3 VR1 VDDA VSS
+
+* The plate drivers are defined inside cdac_driver, so that a deck that
+* also includes this file defines them only once.
+
 * Steps 1 to 6: inverter from VREF to VSS, then series rhigh.
 * The 40 kOhm rhigh sets both plate edges, so the falling edge (NMOS) and
 * the rising edge (PMOS) of one decision stay matched and the top-plate
@@ -39,12 +48,6 @@ XML out CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XR out PLATE VSS rhigh w=0.5u l=13.5u
 XCW out VSS cparasitic c=0.5f
 .ends cdac_driver_lsb
-
-.subckt cdac_driver pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
-+ na0 na1 na2 na3 na4 na5 na6 na7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
-+ bpa1 bpa2 bpa3 bpa4 bpa5 bpa6 bpa7 bpa8 bpb1 bpb2 bpb3 bpb4 bpb5 bpb6 bpb7 bpb8
-+ bna1 bna2 bna3 bna4 bna5 bna6 bna7 bna8 bnb1 bnb2 bnb3 bnb4 bnb5 bnb6 bnb7 bnb8
-+ VREF VR3 VR1 VDDA VSS
 
 * P side A half-caps
 XDPA1 pa0 bpa1 VREF VSS cdac_driver_main
