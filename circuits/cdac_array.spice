@@ -197,41 +197,4 @@ XD47 VSS VSS cap_cmim w=2u l=2u
 XD48 VSS VSS cap_cmim w=2u l=2u
 XD49 VSS VSS cap_cmim w=2u l=2u
 XD50 VSS VSS cap_cmim w=2u l=2u
-
-* top-plate TopMetal1 mesh over 66 units, about 12 fF a side
-XCWTP TOPP VSS cparasitic c=12f
-XCWTN TOPN VSS cparasitic c=12f
-* bottom-plate Metal5 routing, 2 fF of trunk and 0.5 fF a unit
-XCWpa1 bpa1 VSS cparasitic c=10f
-XCWpa2 bpa2 VSS cparasitic c=5.5f
-XCWpa3 bpa3 VSS cparasitic c=4f
-XCWpa4 bpa4 VSS cparasitic c=3f
-XCWpa5 bpa5 VSS cparasitic c=2.5f
-XCWpa6 bpa6 VSS cparasitic c=2.5f
-XCWpa7 bpa7 VSS cparasitic c=2.5f
-XCWpa8 bpa8 VSS cparasitic c=2.5f
-XCWpb1 bpb1 VSS cparasitic c=10f
-XCWpb2 bpb2 VSS cparasitic c=5.5f
-XCWpb3 bpb3 VSS cparasitic c=4f
-XCWpb4 bpb4 VSS cparasitic c=3f
-XCWpb5 bpb5 VSS cparasitic c=2.5f
-XCWpb6 bpb6 VSS cparasitic c=2.5f
-XCWpb7 bpb7 VSS cparasitic c=2.5f
-XCWpb8 bpb8 VSS cparasitic c=2.5f
-XCWna1 bna1 VSS cparasitic c=10f
-XCWna2 bna2 VSS cparasitic c=5.5f
-XCWna3 bna3 VSS cparasitic c=4f
-XCWna4 bna4 VSS cparasitic c=3f
-XCWna5 bna5 VSS cparasitic c=2.5f
-XCWna6 bna6 VSS cparasitic c=2.5f
-XCWna7 bna7 VSS cparasitic c=2.5f
-XCWna8 bna8 VSS cparasitic c=2.5f
-XCWnb1 bnb1 VSS cparasitic c=10f
-XCWnb2 bnb2 VSS cparasitic c=5.5f
-XCWnb3 bnb3 VSS cparasitic c=4f
-XCWnb4 bnb4 VSS cparasitic c=3f
-XCWnb5 bnb5 VSS cparasitic c=2.5f
-XCWnb6 bnb6 VSS cparasitic c=2.5f
-XCWnb7 bnb7 VSS cparasitic c=2.5f
-XCWnb8 bnb8 VSS cparasitic c=2.5f
 .ends cdac_array

@@ -97,7 +97,7 @@ proc caps::figures {found} {
     variable halves
     variable weights
     variable swings
-    set mirror {pa na pb nb na pa nb pb}
+    set mirror {pa nb pb na na pb nb pa}
 
     # Split each plate's total into lines and ground
     foreach drive {TOPP TOPN} other {TOPN TOPP} {
@@ -135,7 +135,9 @@ proc caps::figures {found} {
         }
     }
 
-    # Print P less N to ground, to the other plate's mirror of every line
+    # Print P less N to ground and to every line
+    # A line's twin is the half-cap that the same decision moves on the other
+    # side (pa with nb, pb with na), so equal twins keep the common mode still.
     lappend lines [format "top_total_p_ff = %.3f" $plate_total(TOPP)]
     lappend lines [format "top_total_n_ff = %.3f" $plate_total(TOPN)]
     lappend lines [format "top_ground_p_ff = %.3f" $ground(TOPP)]

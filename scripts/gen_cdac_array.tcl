@@ -44,18 +44,6 @@ for {set unit 1} {$unit <= $dummies} {incr unit} {
     puts $out [format "XD%02d VSS VSS cap_cmim w=%s l=%s" $unit $unit_size $unit_size]
 }
 
-# Estimate wire loads
-puts $out ""
-puts $out "* top-plate TopMetal1 mesh over 66 units, about 12 fF a side"
-puts $out "XCWTP TOPP VSS cparasitic c=12f"
-puts $out "XCWTN TOPN VSS cparasitic c=12f"
-puts $out "* bottom-plate Metal5 routing, 2 fF of trunk and 0.5 fF a unit"
-foreach half {pa pb na nb} {
-    for {set step 1} {$step <= 8} {incr step} {
-        set count [lindex $units [expr {$step - 1}]]
-        puts $out [format "XCW%s%d b%s%d VSS cparasitic c=%gf" $half $step $half $step [expr {2 + 0.5 * $count}]]
-    }
-}
 puts $out ".ends cdac_array"
 close $out
 puts "wrote [lindex $argv 0]"

@@ -32,10 +32,11 @@ test caps-ideal-shares {an ideal array gives each half-cap half its step} -body 
         [format %.4f [tcl::mathfunc::max {*}[lmap v [values $output halfcap_error_lsb] {expr {abs($v)}}]]]
 } -result {32.0000 1.0000 0.5000 0.0000}
 
-test caps-ideal-count {32 half-caps and 32 line differences} -body {
+test caps-ideal-count {32 half-caps and 32 line differences, twins paired by decision} -body {
     set output [caps_run count]
-    list [llength [values $output halfcap_error_lsb]] [llength [values $output line_difference_ff]]
-} -result {32 32}
+    set differences [values $output line_difference_ff]
+    list [llength [values $output halfcap_error_lsb]] [llength $differences] [lsort -unique $differences]
+} -result {32 32 0.0000}
 
 test caps-plate-total {a plate's total is its 66 units, ground and couplings} -body {
     values [caps_run total] top_total_p_ff

@@ -1,6 +1,7 @@
 * CDAC array of ideal capacitors, for the capacitance reader's tests
 * Parameters from the test's header: extra_p and extra_n add to each plate's
-* ground, pa8_units scales the pa8 half-cap, cross couples TOPP to bna1.
+* ground, pa8_units scales the pa8 half-cap, cross couples TOPP to bna1
+* against 1 aF from TOPN to its twin bpb1.
 .subckt cdac_array TOPP TOPN bpa1 bpa2 bpa3 bpa4 bpa5 bpa6 bpa7 bpa8 bpb1 bpb2 bpb3 bpb4 bpb5 bpb6 bpb7 bpb8 bna1 bna2 bna3 bna4 bna5 bna6 bna7 bna8 bnb1 bnb2 bnb3 bnb4 bnb5 bnb6 bnb7 bnb8 VSS
 .param unit=6.32f
 Cpa1 TOPP bpa1 {16*unit}
@@ -39,5 +40,5 @@ CGP TOPP VSS {12f+extra_p}
 CGN TOPN VSS {12f+extra_n}
 CTT TOPP TOPN 0.2f
 CX TOPP bna1 {1a+cross}
-CXM TOPN bpa1 1a
+CXM TOPN bpb1 1a
 .ends cdac_array
