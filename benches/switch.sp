@@ -1,15 +1,18 @@
 Arecto bootstrapped sampling switch
 
 .include circuits/sample_switch.spice
+.include circuits/ref_divider.spice
 
 * conversion timing: sample high for two 833 ns cycles every 10 us
 .param tconv=10u thigh=1.6667u tlead=200n
-.param r0={tlead} r1={r0+tconv} r2={r1+tconv} r3={r2+tconv}
-.param r4={r3+tconv} r5={r4+tconv} r6={r5+tconv} r7={r6+tconv}
-.param f0={r0+thigh} f1={r1+thigh} f2={r2+thigh} f3={r3+thigh}
-.param f4={r4+thigh} f5={r5+thigh} f6={r6+thigh} f7={r7+thigh}
-.param tstop={f7+300n}
-.csparam r1={r1} r2={r2} r5={r5} r6={r6} r7={r7} f0={f0} f1={f1} tstop={tstop}
+.param r0={tlead} r1={r0+tconv} r2={r1+tconv} r3={r2+tconv} r4={r3+tconv}
+.param r5={r4+tconv} r6={r5+tconv} r7={r6+tconv} r8={r7+tconv} r9={r8+tconv}
+.param f0={r0+thigh} f1={r1+thigh} f2={r2+thigh} f3={r3+thigh} f4={r4+thigh}
+.param f5={r5+thigh} f6={r6+thigh} f7={r7+thigh} f8={r8+thigh} f9={r9+thigh}
+.param thold=8.3u
+.param tstop={f9+thold+100n}
+.csparam r1={r1} r2={r2} r5={r5} r6={r6} r7={r7} f0={f0} f1={f1} f8={f8} f9={f9}
+.csparam thold={thold} tstop={tstop}
 
 * input levels and plate kicks
 .param vlow=0.04 vhigh=0.96
@@ -21,8 +24,19 @@ VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 VSS VSS 0 0
 
+* mid tap of the reference divider, fed and wired as in the core
+* Only one switch hangs on it here. In the core both middle nodes join the tap with charge of the same
+* sign when sampling ends, so the core's tap dips about twice as far (41 mV on VR1 and VR3 at slow_cold,
+* back within 0.3 mV by the first strobe).
+VREFS vrefs 0 {vref}
+RREF vrefs VREF 200
+XDIV VREF VR3 VR2 VR1 VSS ref_divider
+XCWR2 VR2 VSS cparasitic c=5f
+
 * input through 1 kOhm, 1 pF at the pin
-* Sequence: 0.04, 0.96, 0.04, then 0.96 and 0.04 onto a top plate kicked to the opposite rail, then 0.25, 0.5, 0.75.
+* Sequence: 0.04, 0.96, 0.04, then 0.96 and 0.04 onto a top plate kicked to the opposite rail, then 0.25,
+* 0.5, 0.75, and twice 0.5 held while the input stands at 0.04 and then at 0.96.
+* The input steps back to 0.5 V 5 ns before the last sample, after the hold before it has been measured.
 VINS vins 0 pwl(0 {vlow}
 + {f0+tmove} {vlow} {f0+tmove+1n} {vhigh}
 + {f1+tmove} {vhigh} {f1+tmove+1n} {vlow}
@@ -30,7 +44,11 @@ VINS vins 0 pwl(0 {vlow}
 + {f3+tswap} {vhigh} {f3+tswap+1n} {vlow}
 + {f4+tswap} {vlow} {f4+tswap+1n} 0.25
 + {f5+tswap} 0.25 {f5+tswap+1n} 0.5
-+ {f6+tswap} 0.5 {f6+tswap+1n} 0.75)
++ {f6+tswap} 0.5 {f6+tswap+1n} 0.75
++ {f7+tswap} 0.75 {f7+tswap+1n} 0.5
++ {f8+tmove} 0.5 {f8+tmove+1n} {vlow}
++ {r9-5n} {vlow} {r9-4n} 0.5
++ {f9+tmove} 0.5 {f9+tmove+1n} {vhigh})
 RIN vins VIN 1k
 CIN VIN 0 1p
 
@@ -43,11 +61,13 @@ VSMP sample_drive 0 pwl(0 0
 + {r4} 0 {r4+1n} {vdd} {f4} {vdd} {f4+1n} 0
 + {r5} 0 {r5+1n} {vdd} {f5} {vdd} {f5+1n} 0
 + {r6} 0 {r6+1n} {vdd} {f6} {vdd} {f6+1n} 0
-+ {r7} 0 {r7+1n} {vdd} {f7} {vdd} {f7+1n} 0)
++ {r7} 0 {r7+1n} {vdd} {f7} {vdd} {f7+1n} 0
++ {r8} 0 {r8+1n} {vdd} {f8} {vdd} {f8+1n} 0
++ {r9} 0 {r9+1n} {vdd} {f9} {vdd} {f9+1n} 0)
 XBSMP SAMPLE sample_drive VDD 0 sg13g2_buf_1
 
 * switch under test
-XDUT VIN VOUT SAMPLE VDDA VSS sample_switch
+XDUT VIN VOUT SAMPLE VR2 VDDA VSS sample_switch
 
 * top plate: 66 units as one cap_cmim of equal area, and 24 fF of comparator and wire load
 * The plates move during the hold of the third and fourth conversions to put the top plate at 0 V and
@@ -73,7 +93,8 @@ ITEST 0 VOUT pwl(0 0
 
 .control
 save v(vin) v(vout) v(sample) v(vdda) v(vss) v(xdut.sample_n) v(xdut.gate) v(xdut.boost_top)
-+ v(xdut.boost_bottom) v(xdut.pgate) v(xdut.cascode)
++ v(xdut.boost_bottom) v(xdut.pgate) v(xdut.cascode) v(xdut.gate_outer) v(xdut.well) v(xdut.tee) v(xdut.charge)
++ v(xdut.pulldown) v(xdut.bottom_n) v(xdut.mid_n) v(vr2)
 tran 1n $&tstop 0 10n
 
 * measure Ron at 0.04, 0.25, 0.5, 0.75 and 0.96 V
@@ -112,29 +133,53 @@ echo "boost_ratio = $&ratio"
 
 * measure hold droop with the input at the other rail
 let t1 = $&f0 + 20n
-let t2 = t1 + 8.3u
+let t2 = t1 + thold
 meas tran vheld_low find v(vout) at=$&t1
 meas tran vlate_low find v(vout) at=$&t2
 let droop = abs(vlate_low - vheld_low) / lsb
 echo "droop_lsb = $&droop"
 let t1 = $&f1 + 20n
-let t2 = t1 + 8.3u
+let t2 = t1 + thold
 meas tran vheld_high find v(vout) at=$&t1
 meas tran vlate_high find v(vout) at=$&t2
 let droop = abs(vlate_high - vheld_high) / lsb
 echo "droop_lsb = $&droop"
 
+* measure hold droop of a plate at mid-level, input at either rail
+let t1 = $&f8 + 20n
+let t2 = t1 + thold
+meas tran vheld_mid_low find v(vout) at=$&t1
+meas tran vlate_mid_low find v(vout) at=$&t2
+let droop = abs(vlate_mid_low - vheld_mid_low) / lsb
+echo "droop_mid_lsb = $&droop"
+let t1 = $&f9 + 20n
+let t2 = t1 + thold
+meas tran vheld_mid_high find v(vout) at=$&t1
+meas tran vlate_mid_high find v(vout) at=$&t2
+let droop = abs(vlate_mid_high - vheld_mid_high) / lsb
+echo "droop_mid_lsb = $&droop"
+
 * find peak terminal voltages over every device
-* Entries in cell order: inverter NMOS and PMOS, main switch, helper, precharge, bottom plate, tie,
-* input, the three on the tie gate, cascode, pull-down.
-set gates   = ( sample sample xdut.gate xdut.sample_n xdut.gate xdut.sample_n xdut.pgate xdut.gate xdut.gate sample sample vdda xdut.sample_n )
-set drains  = ( xdut.sample_n xdut.sample_n vout vout vdda xdut.boost_bottom xdut.gate xdut.boost_bottom xdut.pgate xdut.pgate xdut.pgate xdut.gate xdut.cascode )
-set sources = ( vss vdda vin vin xdut.boost_top vss xdut.boost_top vin xdut.boost_bottom xdut.boost_bottom vdda xdut.cascode vss )
+* Entries in cell order: the three inverters, outer and inner switch, mid-level tie, helper, well tie
+* and pull-down, the two precharge devices, bottom plate, tie, input, the three on the tie gate,
+* cascode and the two pull-downs.
+set gates   = ( sample sample sample sample sample sample
++ xdut.gate_outer xdut.gate xdut.mid_n xdut.sample_n xdut.gate xdut.mid_n
++ sample xdut.gate xdut.bottom_n xdut.pgate xdut.gate xdut.gate sample sample
++ vdda xdut.sample_n xdut.sample_n )
+set drains  = ( xdut.sample_n xdut.sample_n xdut.bottom_n xdut.bottom_n xdut.mid_n xdut.mid_n
++ xdut.tee vout xdut.tee vout xdut.well xdut.well
++ xdut.charge xdut.charge xdut.boost_bottom xdut.gate xdut.boost_bottom xdut.pgate xdut.pgate xdut.pgate
++ xdut.gate xdut.cascode xdut.pulldown )
+set sources = ( vss vdda vss vdda vss vdda
++ vin xdut.tee vr2 vin vin vss
++ vdda xdut.boost_top vss xdut.boost_top vin xdut.boost_bottom xdut.boost_bottom vdda
++ xdut.cascode xdut.pulldown vss )
 let peak_gs = 0
 let peak_gd = 0
 let peak_ds = 0
 let k = 1
-repeat 13
+repeat 23
   let gs = vecmax(abs(v($gates[$&k]) - v($sources[$&k])))
   let gd = vecmax(abs(v($gates[$&k]) - v($drains[$&k])))
   let ds = vecmax(abs(v($drains[$&k]) - v($sources[$&k])))

@@ -1,32 +1,84 @@
 * Bootstrapped sampling switch
 
-.subckt sample_switch VIN VOUT SAMPLE VDDA VSS
+.subckt sample_switch VIN VOUT SAMPLE VMID VDDA VSS
 
 * make the sample complement
-* Long, narrow pull-down: sample_n falls late, so the bottom plate stays grounded while the gate charges.
-XINVN sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* A quick fall turns the gate pull-down off before the tie device charges the gate, so no boost charge
+* is lost to it. The bottom plate has its own late-falling complement below.
+XINVN sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 1 um raises sample_n within 50 ps, which ends sampling promptly
 XINVP sample_n SAMPLE VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* main switch
-* 0.78 um keeps Ron under 3 kOhm at mid-rail at ss, 1.08 V, 85 C and at slow_cold, and no wider for hold leakage
-XMS VOUT gate VIN VSS sg13_lv_nmos w=0.78u l=0.13u as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
-* PMOS helper for the upper half of the range, where body effect weakens the NMOS
-* 1 um brings Ron at 0.96 V below Ron at mid-rail. Its hold leakage is negligible with the gate at VDDA.
-XMHP VOUT sample_n VIN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release the bottom plate late
+* The slow fall (about 0.5 ns) keeps the bottom plate grounded until the gate has charged from the
+* boost capacitor. Released with sample_n, the plate was dragged to -0.3 V at fast_hot, which put
+* 1.62 V on the tie-gate devices.
+XIBN bottom_n SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1.5 um grounds the bottom plate at the end of sampling as the gate pull-down starts, so the gate drops
+* by the input before the cascode node falls. At 1 um the cascode saw 1.59 V at slow_cold.
+XIBP bottom_n SAMPLE VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCBD bottom_n VSS cap_cmim w=2u l=2u
+
+* close the mid-level tie late
+* The slow rise (1.2 to 2.2 ns to 0.9 V) keeps the middle node off the mid tap until the gate is below
+* 0.1 V. Tied with sample_n, the held plate was pulled 3.4 mV toward mid-level at fast_hot while
+* the inner half still conducted.
+XIMN mid_n SAMPLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIMP mid_n SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCMD mid_n VSS cap_cmim w=2u l=2u
+
+* main switch, two halves in series
+* During the hold the middle node sits on the divider's mid tap, so the inner half sees only the
+* plate's distance from mid-level and leaks almost nothing once the first steps have moved the plate.
+* The outer half leaks into the mid tap, not the plate, so it is wide and sets little of Ron.
+XMSO tee gate_outer VIN well sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 0.8 um at the minimum length gives 2.4 kOhm with the outer half at slow_cold. It is no wider and no
+* longer, because its off current sets the droop of a plate held far below mid-level, and a longer
+* channel leaks more in this kit.
+XMS VOUT gate tee well sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* delay the outer half's turn-off
+* About 30 kOhm lets the inner half open first, so the outer half's channel charge goes back to the
+* input instead of through the inner half onto the plate. It took about 4 mV off the common-mode
+* glitch on the core's plates at the end of sampling at fast_hot.
+XRGO gate gate_outer VSS rhigh w=0.5u l=10u
+* minimum width, it carries only the outer half's leakage
+XMMID tee mid_n VMID VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* PMOS helper across both halves for the top of the range, where the boosted gate-source voltage is lowest.
+* Narrow and long, because a stronger helper pulls Ron at 0.96 V below Ron at 0.04 V.
+XMHP VOUT sample_n VIN VDDA sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* tie the well to the input while sampling, to VSS while holding
+* Both halves sit in an isolated p-well that follows the input, so Vth has no body effect.
+* The well goes to VSS for the hold, because a well left at the sampled input would forward-bias
+* the top-plate junction once the conversion moves the plate 0.4 V below it.
+XMWI well gate VIN well sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The pull-down follows the mid-level tie, once the switch is off. Driven by sample_n, it drew charge
+* from the input and the plate through the well tie while the gate was still high (another 1.8 mV of
+* the common-mode glitch). 0.5 um, because with 0.15 um on sample_n the well dipped below VSS
+* and a fast_hot run stopped with a time step too small in the isolation-box diode model.
+XMWD well mid_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* isolation box around the three devices in the well, n-well ring and buried layer on VDDA
+XISO well VDDA VSS isolbox w=6u l=4u
 
 * boost capacitor, top plate on the gate side
-* 5.6 um square, about 48 fF, for a boost ratio of 0.84 to 0.87 over the corners
-XCB boost_top boost_bottom cap_cmim w=5.6u l=5.6u
+* Capacitance from the boosted node to a fixed node lowers the gate-source voltage as the input rises,
+* by its share of the node's total, and the Ron of a device without body effect still rose 44 % over
+* the range at slow_cold. 8.6 um square (about 110 fF) with the gate-to-bottom-plate capacitor below
+* holds that share near 0.05 and the boost ratio at 0.83 to 0.865 over the corners.
+XCB boost_top boost_bottom cap_cmim w=8.6u l=8.6u
+* the bottom plate moves with the input, so this trims the ratio without steepening the slope
+XCC gate boost_bottom cap_cmim w=1.6u l=1.6u
 
 * precharge the capacitor to VDDA while sample is low
-* 0.3 um refills the capacitor within 100 ns and adds little to the boosted node
-XMCHG VDDA gate boost_top boost_top sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.5 um pulls the bottom plate down against the input device at the end of sampling
-XMBOT boost_bottom sample_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The series device, off while sampling, stops the precharge PMOS from leaking in from VDDA at low
+* inputs, where the boosted gate stays below VDDA. Long devices leak little and still refill in about 30 ns.
+XMCHS VDDA SAMPLE charge VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCHG charge gate boost_top boost_top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1 um holds the bottom plate while the gate charges from the capacitor
+XMBOT boost_bottom bottom_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * put the capacitor between input and gate while sample is high
-* 0.5 um boosts the gate within 3 ns at slow_cold
+* 0.5 um boosts the gate to 90 % within 0.6 ns at slow_cold
 XMTIE gate pgate boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Weak input device: the bottom plate rises only once the top plate has begun to track, which keeps
 * the gate within 1.35 V of a top plate held at the other rail.
@@ -39,15 +91,21 @@ XMPS pgate SAMPLE boost_bottom VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 XMPU pgate SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pull the gate down while sample is low
-* The cascode holds the pull-down's drain below VDDA, because the gate reaches 1.95 V while sampling at fast_hot.
-* 0.5 um each takes the gate below 0.1 V within 0.3 ns
+* The cascode holds the pull-down's drain below VDDA, because the gate reaches 2 V while sampling at fast_hot.
+* The pull-down is a stacked pair, because a single device leaked 0.8 nA off the gate at fast_hot and
+* the gate sagged 50 mV over the sampling phase. 0.6 um each takes the gate below 0.1 V within 0.65 ns.
 XMCAS gate VDDA cascode VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDN cascode sample_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The upper device waits for the late bottom-plate complement. On sample_n it pulled the cascode node
+* down while the gate still stood at 2.08 V, and the cascode saw 1.66 V at ss, 1.32 V, -40 C.
+XMDN cascode bottom_n pulldown VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDN2 pulldown sample_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * wire loads
 XCWG gate VSS cparasitic c=2f
 * shared n-well of the two PMOS on boost_top, about 1 fF, and its wire
 XCWT boost_top VSS cparasitic c=2f
-* Metal5 bottom plate over the substrate, and its wire
-XCWB boost_bottom VSS cparasitic c=3f
+* Metal5 bottom plates of both capacitors over the substrate, and their wire
+XCWB boost_bottom VSS cparasitic c=5f
+XCWW well VSS cparasitic c=1f
+XCWM tee VSS cparasitic c=0.5f
 .ends sample_switch
