@@ -14,9 +14,10 @@ VDDA vdda 0 {vdd}
 VINP inp 0 DC 0.5 AC 1
 VINN inn 0 DC 0.5
 
-* strobe held low, latch in reset, its output loaded by a kit buffer
+* strobe and sample held low, latch in reset, its output loaded by a kit buffer
 VSTB strobe 0 0
-XDUT inp inn strobe comp_p comp_n vdda 0 comparator
+VSMP sample 0 0
+XDUT inp inn strobe sample comp_p comp_n vdda 0 comparator
 XBUFP outp comp_p vdda 0 sg13g2_buf_1
 XBUFN outn comp_n vdda 0 sg13g2_buf_1
 .nodeset v(comp_p)=0 v(comp_n)={vdd}

@@ -6,8 +6,8 @@
 + comp_p comp_n
 
 * sampling switches, one a side
-XSWP VINP TOPP sample VDDA VSS sample_switch
-XSWN VINN TOPN sample VDDA VSS sample_switch
+XSWP VINP TOPP sample VR2 VDDA VSS sample_switch
+XSWN VINN TOPN sample VR2 VDDA VSS sample_switch
 
 * capacitor array
 XDAC TOPP TOPN
@@ -23,12 +23,14 @@ XDRV pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
 + VREF VR3 VR1 VDDA VSS cdac_driver
 
 * comparator on the top plates
-XCMP TOPP TOPN strobe comp_p comp_n VDDA VSS comparator
+XCMP TOPP TOPN strobe sample comp_p comp_n VDDA VSS comparator
 
 * fractional references
-XDIV VREF VR3 VR1 VSS ref_divider
+XDIV VREF VR3 VR2 VR1 VSS ref_divider
 
 * top-plate runs from the array to switch and comparator, about 60 um each
 XCWTP TOPP VSS cparasitic c=5f
 XCWTN TOPN VSS cparasitic c=5f
+* mid-tap run from the divider to both switches, about 60 um
+XCWR2 VR2 VSS cparasitic c=5f
 .ends arecto_core

@@ -1,8 +1,8 @@
 * Comparator
 
-.subckt comparator INP INN STROBE COMP_P COMP_N VDDA VSS
+.subckt comparator INP INN STROBE SAMPLE COMP_P COMP_N VDDA VSS
 
-* preamplifier bias, 0.24 uA at typical
+* preamplifier bias, 0.22 uA at typical through 4.3 MOhm
 * A resistor from VDDA sets the current, so there is no second operating point to start from.
 XRB1 VDDA rb1 VSS rhigh w=0.5u l=330u
 XRB2 rb1 rb2 VSS rhigh w=0.5u l=330u
@@ -21,11 +21,24 @@ XMPT ptail nbias VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.
 * and 1 um2 a device sets an offset sigma near 6 mV
 XMP1 pre_n INP ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 pre_p INN ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1.24 MOhm loads drop about 0.3 V, for a gain near 7 that tracks over the corners
+* rhigh drawn 0.5 um wide acts as about 0.42 um, so each 420 um load is 1.36 MOhm.
+* It drops about 0.33 V, for a gain near 7.4 that tracks over the corners.
 XRL1A VDDA rl1 VSS rhigh w=0.5u l=210u
 XRL1B rl1 pre_n VSS rhigh w=0.5u l=210u
 XRL2A VDDA rl2 VSS rhigh w=0.5u l=210u
 XRL2B rl2 pre_p VSS rhigh w=0.5u l=210u
+
+* equalize the preamplifier outputs while sampling
+* The pair's gate-drain charge at the sampling instant then matches the one at
+* balance. Left up to 0.8 V apart, the outputs bent the transfer on held plates
+* by +/-0.13 to 0.17 LSB. Cross-coupled dummies only halved that, because the
+* pair's gate charge follows no fixed capacitance over the full input range.
+XMSN sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The slow pull-up opens the equalizer within 0.1 ns of the sampling switches,
+* and the 34 ns preamplifier pole keeps the outputs within 1 mV meanwhile.
+XMSP sample_n SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3 um holds the outputs within 5 to 9 mV of each other at full-scale input
+XMEQ pre_p sample_n pre_n VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tail switch
 * minimum length and 1 um, so the tail falls to VSS within about 0.1 ns of the strobe edge
@@ -79,4 +92,5 @@ XCWLP lp VSS cparasitic c=1f
 XCWLN ln VSS cparasitic c=1f
 XCWOP COMP_P VSS cparasitic c=2f
 XCWON COMP_N VSS cparasitic c=2f
+XCWSN sample_n VSS cparasitic c=0.5f
 .ends comparator
