@@ -9,12 +9,12 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/sar_cosim.vvp
 RTL := rtl/sar_control.sv
 
-.PHONY: all build netlists cosim test logic converter sim signoff pending clean
+.PHONY: all build netlists layout layout-png cosim test logic converter sim signoff pending clean crossed converter-mismatch
 
 all: build
 
 # Build what the benches load, and a fresh copy of each generated netlist
-build: cosim build/gen/cdac_array.spice
+build: cosim build/gen/cdac_array.spice layout
 
 build/gen/cdac_array.spice: scripts/gen_cdac_array.tcl
 	@mkdir -p $(dir $@)
@@ -23,6 +23,15 @@ build/gen/cdac_array.spice: scripts/gen_cdac_array.tcl
 # Rewrite the committed netlists from their generators
 netlists:
 	tclsh scripts/gen_cdac_array.tcl circuits/cdac_array.spice
+
+# Draw the CDAC array, and its picture for the documents
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/cdac_array.py build/layout/cdac_array.gds
+
+layout-png: layout
+	klayout -zz -r layout/cdac_array_png.py -rd gds=build/layout/cdac_array.gds -rd png=doc/cdac_array_layout.png
 
 cosim: $(COSIM)
 
@@ -56,6 +65,14 @@ sim: build
 # Run the whole sign-off
 signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
+
+# Run each block's shortest bench at the crossed corners and write doc/corners.rst
+crossed: build
+	tclsh scripts/crossed.tcl
+
+# Run the converter on two fixed-seed mismatch samples at typical
+converter-mismatch: build
+	signoff sim corners/mismatch.toml converter --corner typ -j $(JOBS) --out build/mismatch
 
 pending:
 	@cat signoff/pending
