@@ -34,9 +34,14 @@ XRL2B rl2 pre_p VSS rhigh w=0.5u l=210u
 * by +/-0.13 to 0.17 LSB. Cross-coupled dummies only halved that, because the
 * pair's gate charge follows no fixed capacitance over the full input range.
 XMSN sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* The slow pull-up opens the equalizer within 0.1 ns of the sampling switches,
-* and the 34 ns preamplifier pole keeps the outputs within 1 mV meanwhile.
-XMSP sample_n SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The slow pull-up opens the equalizer about 5 ns after the sampling switches
+* (typ). Opening late costs nothing, because the charge that the outputs then
+* move onto the held plates comes back at balance. Opening early costs about
+* 0.01 LSB a nanosecond at fast_hot, and with a 0.5 um pull-up it opened some
+* 40 ps before the switches. The first strobe is 416 ns on, against the
+* preamplifier's 34 ns pole.
+XMSP sample_n SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCSD sample_n VSS cap_cmim w=2u l=2u
 * 0.3 um holds the outputs within 5 to 9 mV of each other at full-scale input
 XMEQ pre_p sample_n pre_n VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
