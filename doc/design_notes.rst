@@ -66,9 +66,14 @@ plates take the charge. A pair of charge-cancelling dummies driven by the
 strobe made it worse (55 mV), because the dummies switch at once while the
 pair switches over the regeneration. The fix is a continuously biased
 preamplifier with rhigh loads (gain about 7) in front of the latch. Its input
-pair never switches, and the kick at the plates fell to 3.9 mV at typical and
-5.7 mV at fast_hot in a strobing bench. The preamplifier and its bias draw
-about 0.73 uA at typical. The offset sigma over the same 40 samples went from
+pair never switches. The preamplifier and its bias draw about 0.71 uA at
+typical (0.73 uA was given here before, from a hand estimate of the loads).
+The kick of 3.9 mV at typical and 5.7 mV at fast_hot first given here came
+from a strobing bench that was not kept, and it overstated the kick. The
+offset bench now gives 0.31 to 0.64 mV over the three corners (kickback_mv,
+the largest dip within 30 ns of a strobe). The converter's excursion is set
+by the sampling edge instead (see "Common-mode excursion set by the sampling
+edge" below). The offset sigma over the same 40 samples went from
 6.18 mV to 6.56 mV.
 
 Hysteresis from the SR latch
@@ -161,3 +166,192 @@ gate), so the window stopped one strobe early and left out the ninth
 decision's kickback. The window now runs to the last strobe before the next
 sample, and a test with valid rising inside the last strobe covers it. The
 three corners' figures did not change by more than 0.01 mV.
+
+Top-plate coupling in the drawn array
+-------------------------------------
+
+With the columns 4.5 um apart, the extracted array had 17.1 fF between TOPP
+and TOPN. The TopMetal1 strips that join each column's top plates are 2 um
+thick and 46 um long, and seven of the eleven column gaps lie between a TOPP
+and a TOPN strip, at about 2.4 fF each. This capacitance counts twice for a
+differential step, so the settling bench's LSB fell to 6.62 mV at typical,
+against 7.17 mV with the schematic's wire-load estimates. The column order
+can't change, because it is the only one that centres both top plates. The
+columns are now 6.0 um apart and the rows 3.7 um, with four bottom-plate
+tracks a side under each row. This gives 9.9 fF between the top plates and
+an LSB of 6.81 mV at typical, in about the same area. Metal5 at VSS in the
+column gaps was also tried. It cut the coupling to the other side's lines
+from 2.4 to 1.7 fF but raised TOPP to VSS from 5.8 to 13.7 fF and left the
+step 1 difference unchanged, so it was not kept. The remaining 5 % loss of
+LSB shows as a converter gain near 1.05.
+
+Twin lines paired by side instead of by decision
+------------------------------------------------
+
+The first array capacitance reader compared TOPP's capacitance to each
+P line with TOPN's capacitance to the N line of the same letter (pa with na).
+On the drawn array that gave differences of up to 0.2 fF. The layout turns
+the P half through 180 degrees onto the N half with pa becoming nb, because a
+decision moves pa and nb together, and it is that pair that must match to
+keep the common mode still. The reader now pairs pa with nb and pb with na,
+and the drawn array reads 0.0000 fF on every line.
+
+Sampling switch: flatness and droop, attempts 2 and 3
+-----------------------------------------------------
+
+The switch is now two NMOS halves in series, 3 um on the input side and
+0.8 um on the plate side, in an isolated p-well (the kit's isolbox). While
+sampling, the well follows the input through a small tie device, so neither
+half has body effect. During the hold the well is at VSS and the middle node
+sits on the reference divider's mid tap, so the inner half sees only the
+plate's distance from mid-level. The boost capacitor is about 110 fF, with a
+4 fF capacitor from the gate to its bottom plate, which holds the fall of the
+boosted gate-source voltage to about 0.05 V per volt of input. A 0.15/0.3 um
+PMOS helper trims the top of the range. Attempt 2 was a single 0.62 um NMOS
+in the following well. Attempt 3 is the series pair. Every figure is from
+the switch bench on the schematic (`signoff sim signoff/arecto.toml switch`
+at each corner).
+
+========  =========  ========  ==========  ===========  ==========  =====
+Attempt   Corner     Ron max   Ron spread  Droop, rail  Droop, mid  Boost
+========  =========  ========  ==========  ===========  ==========  =====
+1         typ        1684      32.4 %      0.014        0.0065      0.842
+1         slow_cold  2851      56.7 %      0.0003       0.0001      0.867
+1         fast_hot   1438      44.2 %      1.11         0.70        0.847
+2         typ        1684      3.7 %       0.0092       0.0054      0.847
+2         slow_cold  2557      7.4 %       0.0001       0.00001     0.862
+2         fast_hot   1489      2.1 %       0.87         0.56        0.828
+3         typ        1580      5.8 %       0.0081       0.00001     0.851
+3         slow_cold  2360      11.2 %      0.0001       0           0.864
+3         fast_hot   1405      2.8 %       0.73         0.0015      0.836
+========  =========  ========  ==========  ===========  ==========  =====
+
+Ron is in Ohm and droop in LSB. The mid-level case holds the plate at 0.5 V
+with the input at either rail, which is where the plate spends most of a
+conversion. It drops from 0.70 LSB to 0.0015 LSB at fast_hot. The worst case,
+with the plate held at 0.04 V for the whole hold, stays out of reach. At
+slow_cold the inner half needs at least 0.5 um to keep Ron under 3 kOhm, even
+with an ideal outer half. With 0.46 V across it at ff and 85 C it leaks
+0.32 nA/um, which leaves at least 0.45 LSB over 8.3 us, and a longer channel
+leaks more in this kit. Holding the middle node at the 1/4 tap instead gave
+0.53 LSB. The row switch_droop therefore carries its three attempts and
+stays on the pending list with 0.73 LSB.
+
+Boosted gate-source voltage falls with the input
+------------------------------------------------
+
+With the well following the input and the 48 fF boost capacitor, Ron still
+rose 44 % over the range at slow_cold. Every fF from the boosted node to a
+fixed node lowers the gate-source voltage as the input rises by its share of
+the node's total, and the overdrive at slow_cold is only about 0.2 V. A
+capacitor from the gate to the bottom plate trims the boost ratio without
+adding to that share, so the boost capacitor could grow to 110 fF, and the
+share fell to about 0.05.
+
+Boosted gate drifts while sampling at fast_hot
+----------------------------------------------
+
+At fast_hot the boosted gate rose 0.1 V over a sampling phase at low inputs
+and fell 0.05 V at high ones. The precharge PMOS conducts when the boosted
+gate sits below VDDA, and the gate pull-down leaked 0.8 nA. A series PMOS
+switched by sample, long precharge devices and a stacked pull-down leave a
+drift of about 10 mV.
+
+Bottom plate dragged below VSS when sampling starts
+---------------------------------------------------
+
+With the larger gate load, the boost capacitor's bottom plate was released
+before the gate had charged and fell to -0.3 V at fast_hot. That put 1.62 V
+on the devices that drive the tie gate. The bottom plate now has its own
+complement, which falls about 0.5 ns late through a weak pull-down and a
+small capacitor. The dip is now 0.07 V.
+
+Early mid-level tie pulls the held plate
+----------------------------------------
+
+Tied with sample_n, the middle node reached the mid tap while the inner half
+still conducted, and pulled a plate held at 0.04 V up by 3.4 mV at fast_hot.
+The tie now has a complement that rises 1.2 to 2.2 ns after sample falls.
+
+Time step too small in the isolation-box diode
+----------------------------------------------
+
+A fast_hot run stopped with "timestep too small" in the isolbox diode model
+when the well dipped below VSS at the end of sampling. A 0.5 um well
+pull-down cured it. The pull-down follows the mid-level tie, and all three
+corners finish.
+
+Common-mode glitch of the series switch
+---------------------------------------
+
+The first series switch failed the converter's common-mode row at fast_hot,
+with 24.5 mV against 15 mV. When sampling ended, the outer half's channel
+charge and the charge that the well pull-down drew through the still-open
+switch reached the plates, and both plates dipped 12.9 mV for about 0.3 ns.
+About 30 kOhm of rhigh in the outer half's gate lets the inner half open
+first, and the well is pulled down only with the mid-level tie. The dip is
+now 7.5 mV, against 4.1 mV with an opposite 6.4 mV spike for the first
+switch, in a bench of the whole core with its controls at rest that was not
+kept.
+
+Held-plate bend from the preamplifier
+-------------------------------------
+
+The held-plate bench bent the transfer into an S of +/-0.15 LSB at typical,
+0.13 LSB at slow_cold and 0.17 LSB at fast_hot, with its peaks 20 LSB from
+mid-scale and about 0.06 LSB rms on a -0.5 dBFS sine. At the sampling instant
+the preamplifier outputs stand up to 0.8 V apart, and at balance they meet,
+so the pair's gate charge (Cgd about 1.3 fF a device) moves onto 440 fF of
+plate. Cross-coupled dummies only halved the bend, to 0.08 to 0.09 LSB at
+typical, because the pair's gate charge follows no fixed capacitance over
+the full input range. A PMOS across the preamplifier outputs, on while
+sample is high, makes the charge at the sampling instant equal the one at
+balance. The bend fell to 0.004, 0.003 and 0.017 LSB at the three corners,
+and offset, noise, decision time and kickback did not change.
+
+Held-plate residual referred to the wrong voltage
+-------------------------------------------------
+
+The first held-plate bench took its residual against the plate voltage read
+300 ns after the switches opened. That reading already holds any charge that
+reaches the plate after sampling, so the equalized comparator seemed to
+change nothing (0.153 against 0.150 LSB). The bench now refers the residual
+to the applied input, and the same circuit gave 0.006 LSB.
+
+Time step too small in the held-plate bench
+-------------------------------------------
+
+With the isolated-well switch, the held-plate run at typical stopped at the
+fall of sample with "timestep too small" in the switch's isolation diode. The
+bench now draws each sample edge in ten PWL steps through 100 Ohm, as the
+offset and converter benches do, and every corner and crossing finishes.
+
+Common-mode excursion set by the sampling edge
+----------------------------------------------
+
+The converter's common-mode excursion comes from edges shorter than a
+nanosecond, not from the comparator's kick. In the fast_hot record of the
+first release (converter bench), the excursion of 9.8 to 11.2 mV was set by
+the fall of sample: the common mode rose 6.6 to 7.0 mV within 0.03 ns of it
+and fell 3.1 mV within 0.12 ns, and at the two outermost inputs a strobe rise
+took it 3.7 to 4.3 mV below its sampled value. More than 3 ns from any edge
+it moved 1.8 to 3.5 mV. With the series switch of attempt 3 and the
+extracted array, the same bench at fast_hot gives 8.5 to 9.7 mV: the fall of
+sample now pulls the common mode 7.2 to 7.3 mV down within 0.2 ns, a strobe
+rise at the outermost inputs 8.3 mV, and more than 3 ns from any edge it
+moves 2.9 to 4.4 mV. The edges were found in the bench's own record
+(converter.dat of `signoff sim signoff/arecto.toml converter --corner
+fast_hot`) by a short script that was not kept. The switch's turn-off order
+(its outer half's gate resistor) already took about 4 mV off the sampling
+edge, and no further work was done on it.
+
+Equalizer opened before the switches
+------------------------------------
+
+The first equalizer's 0.5 um pull-up released the preamplifier outputs 40
+to 620 ps before the low-side sampling switch opened, because the switch's
+gate falls more slowly than the local inverter rises. It cost under
+0.001 LSB, but each nanosecond more would have cost about 0.01 LSB at
+fast_hot. A 4 um long pull-up and a 2 x 2 um cap_cmim now open it 4.9 to
+5.7 ns after the switches (typ, slow_cold, fast_hot, timed in copies of the
+held-plate deck).

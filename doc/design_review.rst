@@ -111,10 +111,13 @@ covers it.
      - Only the settling row is assigned to the extracted array, so an
        asymmetric routing capacitance of 15 fF on one side passes every row.
      - minor
-     - Not built yet. From the release with the drawn array, the converter
-       bench and the model's block runs are to use the extracted array at
-       every corner.
-     - listed on the pending list
+     - The converter, settling and held-plate benches simulate the extracted
+       array at every corner. The array's own configuration reads each top
+       plate's extracted capacitance to ground and to every bottom-plate
+       line, and holds the P-to-N differences to 1 fF and 0.1 fF. The model's
+       block runs come with the model.
+     - rows plate_ground_balance, plate_line_balance and halfcap_share; the
+       reader's test of the 15 fF case
 
 Changes after the review
 ------------------------
@@ -123,7 +126,136 @@ The comparator gained a continuously biased preamplifier in front of its
 StrongARM latch, because the latch's input pair on the top plates moved the
 common mode by up to 68 mV (see the design notes). This changes the
 comparator's architecture and its power budget (about 0.9 uW more at
-typical). The change has not had an independent review. It was checked by
-the converter bench at the three corners, the 40-sample offset bench, the
-noise estimate and an overdrive-recovery run by hand (0.5 LSB after 300 mV of
-the other sign, correct at every corner).
+typical). It was checked by the converter bench at the three corners, the
+40-sample offset bench, the noise estimate and an overdrive-recovery run by
+hand (0.5 LSB after 300 mV of the other sign, correct at every corner), and
+the review of the built converter below read it.
+
+Review of the built converter
+-----------------------------
+
+The first release had one more review, of the comparator with its new
+preamplifier and of the converter as built. It ran short simulations of the
+comparator alone and the converter on inputs kept out of the project. It
+found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The preamplifier pair's gate-drain charge at the sampling instant
+       differs from the one at balance, and bends the transfer into an S of
+       about +/-0.14 LSB.
+     - minor
+     - The held-plate bench showed +/-0.13 to 0.17 LSB. Cross-coupled dummies
+       only halved it. A PMOS shorts the preamplifier outputs while sample is
+       high, and the bend is now at most 0.018 LSB. The error budget carries
+       the term.
+     - held_plate bench, row held_plate_bend
+   * - 11
+     - The common-mode excursion of 7.7 to 11.5 mV is set by glitches at
+       clock edges, not by the comparator's kick on held plates.
+     - minor
+     - Confirmed in the converter bench's own record, and the kick figures in
+       the design notes corrected. The sampling edge sets most of the
+       excursion. The series switch's turn-off order took about 4 mV off it.
+     - cm_excursion row; design notes
+   * - 12
+     - Each preamplifier load is about 1.36 MOhm in the kit's model, not
+       1.24 MOhm.
+     - minor
+     - The comments beside the loads and the bias give the kit's values.
+     - none needed (comments)
+   * - 13
+     - Hold droop of the sampling switch is 1.1 LSB at fast_hot with the
+       plate at one rail and the input at the other.
+     - open risk
+     - Two more attempts, the third a series pair in an isolated well with
+       its middle node on the divider's mid tap: 0.73 LSB. It is out of reach
+       by analysis and stays on the pending list. The mid-level case, where
+       the plate spends most of a conversion, is 0.0015 LSB.
+     - rows switch_droop (out of reach) and switch_droop_mid
+
+Review of the series switch
+---------------------------
+
+The sampling switch changed its topology in the second release, so it had
+one more review, which read only the specification, the plan and the change,
+and ran the switch bench, the converter at slow_cold and fast_hot, and a deck
+of its own with both switches on the mid tap at 13 points of process, supply
+and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - At ss, 1.32 V, -40 C the gate pull-down's cascode sees 1.661 V
+       drain-source for about 8.5 ps as sampling ends, over the kit's 1.65 V,
+       because the stacked pull-down falls while the gate still stands at
+       2.08 V. No locked corner pairs slow devices with the high supply.
+     - serious
+     - The upper pull-down device now waits for the late bottom-plate
+       complement. The peak is 1.527 V there, and Ron, flatness and boost
+       ratio barely move.
+     - switch bench at slow_cold with VDDA at 1.32 V; crossing
+       slow_cold_high of make crossed
+   * - S2
+     - The switch bench's comment said the other switch cancels the charge
+       on the mid tap. Both middle nodes join the tap with charge of the same
+       sign, and VR1 and VR3 dip 41 mV at slow_cold, back within 0.3 mV
+       before the first strobe.
+     - minor
+     - The comment now says so. No row fails.
+     - settling and converter benches, which hold the whole core
+   * - S3
+     - The plan still says the divider's mid tap is unused and describes the
+       switch as one NMOS with its bulk at VSS.
+     - minor
+     - The plan is not the project's to edit. The README's block diagram and
+       the design notes describe the switch as built.
+     - README
+
+Review of the equalized comparator
+----------------------------------
+
+The preamplifier's output equalizer added a port and devices to the
+comparator, so it had one more review, which read only the specification,
+the plan and the change. It ran the held-plate bench with the first
+release's comparator and with the new one, the offset and noise benches, the
+converter at slow_cold and fast_hot, and decks of its own that time the
+equalizer against both switches at four corners. It could not break the
+change and found one minor fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The equalizer opened 40 to 620 ps before the low-side sampling switch
+       at every corner, against its comment. Opening early costs about
+       0.01 LSB of bend a nanosecond at fast_hot, opening late costs nothing,
+       so the margin lay on the wrong side.
+     - minor
+     - A 4 um long pull-up with a 2 x 2 um cap_cmim on its gate opens the
+       equalizer 4.9 to 5.7 ns after the switches at the three corners, far
+       inside the 416 ns before the first strobe. The bend stays at most
+       0.018 LSB.
+     - row held_plate_bend, which a 3.5 ns early opening would fail at
+       fast_hot

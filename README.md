@@ -8,40 +8,44 @@ takes its two finest steps from an rhigh reference divider, and is run by a
 synthesisable SystemVerilog controller at 1.2 MHz, 12 cycles a conversion.
 Every decision moves one half-weight down on one side and one up on the
 other, so the comparator's input common mode stays put. It draws about
-1.4 uW from 1.2 V at 100 kS/s.
+1.5 uW from 1.2 V at 100 kS/s. The CDAC unit array is drawn, and every
+converter and block run simulates its extracted netlist.
 
 ```
              1 kOhm                    TOPP
   VINP ──/\/\──┬── sample_switch ──────┬────────────────┐
-              1 pF                     │                │   ┌────────────┐ comp_p ┌─────────────┐
-                                  cdac_array            ├───┤ comparator ├────────┤             │
-             1 kOhm               66 Cu a side          │   │ preamp +   ├────────┤ sar_control │── data[7:0]
+              1 pF       │             │                │   ┌────────────┐ comp_p ┌─────────────┐
+                         │        cdac_array            ├───┤ comparator ├────────┤             │
+             1 kOhm      │        66 Cu a side          │   │ preamp +   ├────────┤ sar_control │── data[7:0]
   VINN ──/\/\──┬── sample_switch ──────┴────────────────┘   │ StrongARM  │ comp_n │ (RTL)       │── valid
-              1 pF                     TOPN                 └─────▲──────┘        │             │
-                                  bottom plates                   │ strobe        │             │
-                                       │                   kit clock gate ◄─ strobe_en ◄────────┤
-                                  cdac_driver ◄── kit buffers ◄── pa pb na nb, sample ◄─────────┤
-                                   │      │                                                     │
+              1 pF       │             TOPN                 └──▲─────▲───┘        │             │
+                         │ mid tap     bottom plates           │     │ strobe     │             │
+                         │                  │           sample │  kit clock gate ◄─ strobe_en ◄─┤
+                         │             cdac_driver ◄── kit buffers ◄── pa pb na nb, sample ◄────┤
+                         │              │      │                                                │
   VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                                      clk, rst_n ──►┘
         200 Ohm   (rhigh)
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the
-run named beside it. A row of the specification is met only at a last line
-of `SIGNOFF PASS` from `signoff run`; this release ends `SIGNOFF OPEN`,
-because the model, the drawn array and the logic flow are not built yet.
+Each figure below comes from the run named beside it, on the schematic of
+every block but the CDAC array, which is simulated from its extracted
+layout wherever it takes part ("schematic, extracted array"). A row of the
+specification is met only at a last line of `SIGNOFF PASS` from
+`signoff run`. This release ends `SIGNOFF OPEN`, because the model and the
+logic flow are not built yet and one project row is out of reach. The final
+CI run of this release repeats every figure.
 
 | Row | Limit | Value | Corner | View | Run |
 | --- | --- | --- | --- | --- | --- |
-| function_typical (fit error) | at most 1.5 LSB | 0.39 LSB, codes 13, 46, 79, 111, 144, 177, 209, 242 | typ | schematic | `signoff sim signoff/arecto.toml converter --corner typ` |
-| linearity (fit error) | at most 1.5 LSB | 0.47 LSB (typ 0.39, slow_cold 0.39) | fast_hot | schematic | `signoff sim ... converter` at each corner |
-| cm_excursion | at most 15 mV | 11.2 mV (typ 9.0, slow_cold 7.7) | fast_hot | schematic | `signoff sim ... converter` at each corner |
-| settling | at most 0.25 LSB | 0.035 LSB (typ 0.001, slow_cold 0.0001) | fast_hot | schematic | `signoff sim ... settling` at each corner |
-| offset (sigma of 40 samples) | at most 8 mV | 6.56 mV | typ | schematic | `signoff sim signoff/arecto.toml offset --corner typ` |
-| power | at most 4 uW | 1.42 uW | typ | schematic | `signoff sim ... converter --corner typ` |
-| power_stretch | at most 2 uW (stretch) | 1.42 uW | typ | schematic | `signoff sim ... converter --corner typ` |
+| function_typical (fit error) | at most 1.5 LSB | 0.58 LSB, codes 8, 42, 76, 111, 144, 179, 213, 247 | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
+| linearity (fit error) | at most 1.5 LSB | 0.58 LSB (slow_cold 0.40, fast_hot 0.31) | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
+| cm_excursion | at most 15 mV | 9.71 mV (typ 8.54, slow_cold 6.77) | fast_hot | schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
+| settling | at most 0.25 LSB | 0.019 LSB (typ 0.0007, slow_cold 0.002) | fast_hot | schematic, extracted array | `signoff sim signoff/arecto.toml settling` at each corner, and `signoff run signoff/cdac_array.toml` |
+| offset (sigma of 40 samples) | at most 8 mV | 5.03 mV | typ | schematic | `signoff sim signoff/arecto.toml offset --corner typ` |
+| power | at most 4 uW | 1.53 uW | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
+| power_stretch | at most 2 uW (stretch) | 1.53 uW | typ | schematic, extracted array | same run |
 | sndr | at least 45 dB | not measured: the model is not built yet | | model | |
 | sndr_stretch | at least 48 dB (stretch) | not measured | | model | |
 | agreement | at most 1 LSB | not measured: the model is not built yet | | model | |
@@ -49,13 +53,48 @@ because the model, the drawn array and the logic flow are not built yet.
 | logic_reset | 0 unknown outputs | 0 | | RTL | `make -s logic` |
 | flow rows | no violation, no negative slack | not measured: the flow is not built yet | | | |
 
-The converter's fitted gain is 0.998 to 1.003 of the design LSB (7.15 mV) and
-its offset -0.01 to 0.11 LSB, untrimmed, over the three corners. The
-converter runs were made with the comparator and clock as committed; the
-final CI run of this release repeats every figure.
+The project holds rows of its own beside these. The main ones:
 
-The project's own rows (step sizes, gain, switch and comparator rules) are
-listed with their figures in `build/signoff/arecto/spec/table.md` after a run.
+| Row | Limit | Value | Corner | View | Run |
+| --- | --- | --- | --- | --- | --- |
+| gain | 0.9 to 1.1 | 1.032 to 1.053 | all three | schematic, extracted array | converter at each corner |
+| step1_size to step8_size | within 0.5 LSB of 64, 28, 16, 8, 4, 4, 2, 1 | step 1 63.94 to 64.29 LSB, every other step within 0.1 LSB | all three | schematic, extracted array | settling at each corner |
+| settling_mismatch, stepK_size_mismatch | as settling and step sizes, every one of 10 samples | 0.001 LSB, step 1 63.87 to 64.25 LSB | typ | schematic, extracted array | `signoff sim signoff/arecto.toml settling --corner typ` |
+| halfcap_share | within 0.1 LSB | 0.037 LSB | fast_hot | extracted | `signoff sim signoff/cdac_array.toml caps` at each corner |
+| plate_ground_balance, plate_line_balance | within 1 fF and 0.1 fF | 0.000 fF | all three | extracted | same run |
+| held_plate_bend | within 0.05 LSB | 0.018 LSB | fast_hot | schematic | `signoff sim signoff/arecto.toml held_plate` at each corner |
+| switch_ron_flatness | at most 20 % | 11.4 % | slow_cold | schematic | `signoff sim signoff/arecto.toml switch` at each corner |
+| switch_droop | at most 0.25 LSB | 0.73 LSB, out of reach after three attempts (pending) | fast_hot | schematic | same run |
+| switch_droop_mid | at most 0.25 LSB | 0.0015 LSB | fast_hot | schematic | same run |
+| boost_gate_source, boost_gate_drain | at most 1.65 V | 1.14 V | fast_hot | schematic, extracted array | converter at fast_hot |
+
+The converter's fitted gain of 1.03 to 1.05 comes from the 9.9 fF between
+the two top plates in the drawn array, which the schematic's estimates left
+out. Its offset is -0.15 LSB at every corner, untrimmed. On two fixed-seed
+mismatch samples at typical (`make converter-mismatch`, schematic, extracted
+array) the codes were 8, 42, 77, 111, 145, 179, 213, 248 and 7, 42, 76, 110,
+144, 178, 213, 247, with fit errors of at most 0.46 LSB, 8.75 mV of common
+mode and a gain of 1.045. The crossed corners (`make crossed`, in
+`doc/corners.rst`) meet every row but the out-of-reach switch_droop, which
+reads 0.68 LSB at ff, 1.08 V, 85 C.
+
+## Layout
+
+![CDAC unit array](doc/cdac_array_layout.png)
+
+The array is 101.7 x 47.8 um. `make layout` draws it with
+`layout/cdac_array.py` into `build/layout/cdac_array.gds`, and
+`make layout-png` makes the picture above. 132 units of 2 x 2 um cap_cmim
+fill 12 columns by 11 rows inside a ring of 50 dummies. The N half is the P
+half turned through 180 degrees, with pa becoming nb and pb becoming na, so
+the two half-caps that one decision moves are point-symmetric about the
+centre and a linear gradient cancels in every step. No row holds more than
+four units of one half-cap. Bottom-plate lines run on Metal4 under the
+Metal5 plates, which shield them from the TopMetal1 top-plate strips.
+`signoff run signoff/cdac_array.toml` checks it: zero DRC errors, an LVS
+match of 182 devices and 35 ports, the settling row on the extracted
+netlist at the three corners, the capacitance rows, and a planted layout
+fault that LVS must catch.
 
 ## Quick start
 
@@ -107,11 +146,13 @@ the kit's 1.65 V after a reset in the middle of a conversion.
 
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
-| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs | about 8 to 9 min |
+| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs | about 9 min |
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
-| switch | bootstrapped switch: Ron, droop, boost ratio, device stress | about 4 s |
+| held_plate | switches and comparator on held plates, brought back to balance through the bottom plates at 17 inputs | about 30 s |
+| switch | bootstrapped switch: Ron, droop at a rail and at mid-level, boost ratio, device stress | about 10 s |
 | comparator_noise | .noise on the preamplifier (an estimate) | about 5 s |
+| caps | capacitances of the extracted array by an AC run (signoff/cdac_array.toml) | a few seconds |
 | logic | Icarus: self-checking bench of the controller, and the reset test | about 10 s, no corners |
 
 The converter bench drives the inputs through 1 kOhm with 1 pF at each pin,
@@ -119,9 +160,18 @@ VREF through 200 Ohm and the clock through 100 Ohm with 1 ns edges. Every
 control reaches the core through a kit standard cell. ngspice has no periodic
 noise analysis, so the comparator's noise is an estimate from `.noise`.
 
+| Make target | What it does |
+| --- | --- |
+| `make layout`, `make layout-png` | draws the CDAC array into build/layout, and its picture into doc/ |
+| `make sim BENCH=settling CORNER=fast_hot` | one bench at one corner |
+| `make signoff` | the whole sign-off of signoff/arecto.toml |
+| `make crossed` | each block's shortest bench at eight crossed corners, written to doc/corners.rst (about 12 min on two cores) |
+| `make converter-mismatch` | the converter on two fixed-seed mismatch samples at typical (about 10 min on three cores) |
+
 ## Documents
 
 - `doc/error_budget.rst`: the error and power budgets with this release's figures
-- `doc/design_review.rst`: the plan review's findings and what covers them
+- `doc/design_review.rst`: the findings of every review and what covers them
 - `doc/design_notes.rst`: every design failure met, its cause and its fix
+- `doc/corners.rst`: the crossed corners, written by `make crossed`
 - `signoff/pending`: every row not met yet and every part not built yet
