@@ -3,17 +3,9 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+source [file join $root tests kit_deck.tcl]
 set folder [file join $root build tests held_plate]
-file mkdir $folder
-
-# Write the start-up file that loads the kit's compiled device models
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1"
-foreach model [lsort [glob [file join $kit libs.tech ngspice osdi *.osdi]]] {
-    puts $handle "osdi $model"
-}
-close $handle
+kit_deck::prepare $folder
 
 proc read_text {path} {
     set handle [open $path r]
@@ -32,7 +24,7 @@ proc write_text {path text} {
 # extra_cell goes inside the comparator, extra_bench beside the plates, and
 # each edit is a pair of regsub pattern and replacement applied to the deck.
 proc bench_run {name {extra_cell ""} {extra_bench ""} {edits {}}} {
-    global root kit folder
+    global root folder
     set cell [read_text [file join $root circuits comparator.spice]]
     if {![regsub {\n\.ends comparator} $cell "\n$extra_cell\n.ends comparator" cell]} {
         error "circuits/comparator.spice has no '.ends comparator' line"
@@ -51,18 +43,12 @@ proc bench_run {name {extra_cell ""} {extra_bench ""} {edits {}}} {
             error "the held-plate bench has no line matching '$pattern'"
         }
     }
-    set models [file join $kit libs.tech ngspice models]
-    set header "* held-plate bench test $name\n"
-    foreach {file section} {MOSlv mos_tt MOShv mos_tt RES res_typ CAP cap_typ HBT hbt_typ DIO dio_tt} {
-        append header ".lib [file join $models corner$file.lib] $section\n"
-    }
-    append header ".option reltol=1e-4 method=gear\n.temp 27\n.param vdd=1.2 vref=1.0\n"
-    regsub {^[^\n]*\n} $deck $header deck
+    set deck [kit_deck::at_typical $deck "held-plate bench test $name" "reltol=1e-4 method=gear"]
     set path [file join $folder $name.sp]
     write_text $path $deck
 
     puts "held-plate bench test: running $name"
-    set failed [catch {exec env SPICE_USERINIT_DIR=$folder PDK=ihp-sg13g2 ngspice -b $path 2>@1} output]
+    set failed [catch {kit_deck::run $folder $path} output]
     write_text [file join $folder $name.log] $output
     set figures [dict create]
     foreach line [split $output \n] {

@@ -3,41 +3,27 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+source [file join $root tests kit_deck.tcl]
 set folder [file join $root build tests offset]
-file mkdir $folder
-
-# Write the start-up file that loads the kit's compiled device models
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1"
-foreach model [lsort [glob [file join $kit libs.tech ngspice osdi *.osdi]]] {
-    puts $handle "osdi $model"
-}
-close $handle
+kit_deck::prepare $folder
 
 # Run the offset bench at typical, no mismatch, with a known offset in series with INN
 proc offset_run {name inserted} {
-    global root kit folder
+    global root folder
     set handle [open [file join $root benches offset.sp] r]
     set deck [read $handle]
     close $handle
     if {![regsub {RSN srcn inn 100k} $deck "VKNOWN srcq srcn DC $inserted\nRSN srcq inn 100k" deck]} {
         error "the offset bench has no RSN line to insert the offset at"
     }
-    set models [file join $kit libs.tech ngspice models]
-    set header "* offset bench test $name\n"
-    foreach {file section} {MOSlv mos_tt MOShv mos_tt RES res_typ CAP cap_typ HBT hbt_typ DIO dio_tt} {
-        append header ".lib [file join $models corner$file.lib] $section\n"
-    }
-    append header ".temp 27\n.param vdd=1.2 vref=1.0\n"
-    regsub {^[^\n]*\n} $deck $header deck
+    set deck [kit_deck::at_typical $deck "offset bench test $name"]
     set deck [string map [list ".include circuits/" ".include $root/circuits/"] $deck]
     set path [file join $folder $name.sp]
     set handle [open $path w]
     puts $handle $deck
     close $handle
     puts "offset bench test: running $name with $inserted V inserted"
-    set output [exec env SPICE_USERINIT_DIR=$folder PDK=ihp-sg13g2 ngspice -b $path 2>@1]
+    set output [kit_deck::run $folder $path]
     foreach figure {offset_mv decision_ok} {
         if {![regexp "\n$figure = (\\S+)" "\n$output" -> value($figure)]} {
             error "$name printed no $figure"
