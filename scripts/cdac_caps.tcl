@@ -1,5 +1,7 @@
 # CDAC array capacitances
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval caps {
     variable halves {pa pb na nb}
     variable weights {64 28 16 8 4 4 2 1}
@@ -59,32 +61,16 @@ proc caps::write_deck {path header netlist} {
 # its coupling to that plate.
 proc caps::read_log {path} {
     variable frequency
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set values [measure::read_values $path]
     set found [dict create]
-    set names [dict create]
-    foreach port [ports] {
-        dict set names [string tolower $port] $port
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^current_(topp|topn)_(\S+) = (\S+)$} $line -> drive port value]} {
-            set drive [string toupper $drive]
-            if {![dict exists $names $port]} {
-                error "current for an unknown port: $port"
-            }
-            set port [dict get $names $port]
-            if {![string is double -strict $value]} {
-                error "not a number for $drive to $port: $value"
-            }
-            dict set found $drive $port [expr {abs($value) / (2 * acos(-1) * $frequency) * 1e15}]
-        }
-    }
     foreach drive {TOPP TOPN} {
         foreach port [ports] {
-            if {![dict exists $found $drive $port]} {
+            set name current_[string tolower $drive]_[string tolower $port]
+            if {![dict exists $values $name]} {
                 error "no current for $port with $drive driven"
             }
+            set current [measure::pick $values [list $name]]
+            dict set found $drive $port [expr {abs($current) / (2 * acos(-1) * $frequency) * 1e15}]
         }
     }
     return $found
