@@ -355,3 +355,17 @@ gate falls more slowly than the local inverter rises. It cost under
 fast_hot. A 4 um long pull-up and a 2 x 2 um cap_cmim now open it 4.9 to
 5.7 ns after the switches (typ, slow_cold, fast_hot, timed in copies of the
 held-plate deck).
+
+Cascode over the kit's limit at the high supply
+-----------------------------------------------
+
+The series switch's gate pull-down is a stacked pair under a cascode. With
+both devices on sample_n, the stack pulled the cascode node to 0.25 V as
+sampling ended while the boosted gate still stood at 2.08 V, and the cascode
+saw 1.661 V drain-source for about 8.5 ps at ss, 1.32 V, -40 C, over the
+kit's 1.65 V. No locked corner pairs slow devices with the high supply, so
+the review of the switch found it in its own deck and in the switch bench
+(`signoff sim signoff/arecto.toml switch --corner slow_cold --at vdd=1.32`).
+The upper device of the stack now waits for the late bottom-plate
+complement, and the peak is 1.527 V there. The crossing slow_cold_high of
+`make crossed` keeps the case.
