@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/sar_cosim.vvp
 RTL := rtl/sar_control.sv
 
-.PHONY: all build netlists layout layout-png cosim test logic converter sim signoff pending clean crossed converter-mismatch
+.PHONY: all build netlists layout layout-png cosim test logic flow converter sim signoff pending clean crossed converter-mismatch linearity datasheet-runs datasheet-plots
 
 all: build
 
@@ -47,16 +47,16 @@ test: build
 logic:
 	tclsh tests/logic/run.tcl
 
-# Run the converter at typical and print its codes
-# signoff sim also exits non-zero for the agreement row, which waits for the
-# model, so the codes themselves decide: eight of them or a failure.
-CODES := build/signoff/converter/spec/converter/typ/post.log
+# Take the controller through the stock OpenROAD flow and time it at slow and fast
+flow:
+	tclsh flow/flow.tcl
+
+# Run the converter at typical and print its codes beside the model's
+CODES := build/signoff/converter/spec/converter/typ/command.log
 converter: build
-	rm -f $(CODES)
-	-signoff sim $(CONFIG) converter --corner typ -j $(JOBS) --out build/signoff/converter
-	@test "$$(grep -c '^code = ' $(CODES) 2>/dev/null)" = 8 || { echo "the converter gave no eight codes"; exit 1; }
-	@echo "input (mV) and code of each conversion:"
-	@paste -d ' ' <(sed -n 's/^input_mv = //p' $(CODES)) <(sed -n 's/^code = //p' $(CODES))
+	signoff sim $(CONFIG) converter --corner typ --samples 0 -j $(JOBS) --out build/signoff/converter
+	@echo "input (mV), code and model code of each conversion:"
+	@paste -d ' ' <(sed -n 's/^input_mv = //p' $(CODES)) <(sed -n 's/^code = //p' $(CODES)) <(sed -n 's/^model_code = //p' $(CODES))
 
 # Run one bench at one corner
 sim: build
@@ -69,6 +69,19 @@ signoff: build
 # Run each block's shortest bench at the crossed corners and write doc/corners.rst
 crossed: build
 	tclsh scripts/crossed.tcl
+
+# Run a DC ramp through the nominal model at every corner, for DNL and INL
+CORNERS := typ,slow_cold,fast_hot
+linearity: build
+	signoff sim corners/linearity.toml model_ramp --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/ramp
+
+# Run the model's SNDR draws and its DC ramp at every corner, for the datasheet
+datasheet-runs: linearity
+	signoff sim $(CONFIG) model_sndr --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/sndr
+
+# Draw the datasheet's plots from the runs of make datasheet-runs
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl build/datasheet doc
 
 # Run the converter on two fixed-seed mismatch samples at typical
 converter-mismatch: build

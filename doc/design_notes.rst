@@ -369,3 +369,57 @@ the review of the switch found it in its own deck and in the switch bench
 The upper device of the stack now waits for the late bottom-plate
 complement, and the peak is 1.527 V there. The crossing slow_cold_high of
 `make crossed` keeps the case.
+
+Array draws printed one vector at a time
+----------------------------------------
+
+The model's mismatch draws come from one AC run of 200 copies of the drawn
+array, each with its own draw. The first deck printed the 6800 port currents
+by name, and ngspice took 2 min 24 s, because it searches its whole vector
+list for every name. A single ``print all`` took the same run to 6.6 s,
+and the reader picks its lines from that output.
+
+Plate totals read with the wrong sign
+-------------------------------------
+
+The first reader of the array draws took a plate's total from the current
+of its own source with the sign of a line's coupling. ngspice counts a
+source's branch current into its positive node, so the totals came out at
+-463 fF and the reader stopped on its own check that a plate total is
+positive. The plate totals are now read with the opposite sign to the lines,
+and a test holds both signs.
+
+Model run time in Icarus
+------------------------
+
+The first 200 draws of 4096 conversions took 390 s of CPU in Icarus. Half
+of the controller's share went to the step register, which compared the
+cycle with eight constants in a loop on every edge. It now writes the step
+bit selected by the cycle, which is the same logic, and its time halved.
+The model's droop rate called a line interpolator three times at every
+strobe, and writing the lines out saved another 0.3 s a draw. The sine
+bench also drives its input on rising edges only. A draw with droop and
+noise still takes about 2 s, so the 200 draws of a corner take about 6.5
+minutes of CPU.
+
+Model gain against the transistors
+----------------------------------
+
+On the eight agreement inputs the model's codes differ from the transistors'
+by 1 LSB at 3 inputs at typical, 4 at fast_hot and 6 at slow_cold, always
+toward the ends of the range (`signoff sim signoff/arecto.toml converter` at
+each corner). The model's LSB, the sum of the settling bench's 16 steps over
+254, is 6.810 mV at typical, and the transistors' fitted LSB is 6.855 mV, so
+the model's gain is 0.66 % high (0.84 % at slow_cold, 0.90 % at fast_hot).
+
+The converter's own record at typical shows where it goes. Between the fall
+of sample and the first strobe the held difference shrinks toward zero by
+1.6 mV at 118 mV, 2.2 mV at 350 mV, 2.9 mV at 585 mV and 4.6 mV at 820 mV,
+about 0.2 mV in the first 2 ns and the rest over 400 ns, and the residue at
+the last strobe matches the shrunken value. That is about 1.3 mV toward zero
+plus 0.4 % of the input. No block run carries it: the switch bench moves its
+held plate by under 0.1 mV after 20 ns, and the held-plate bench's bend about
+its fitted line is 0.018 LSB. Its cause has not been found. The agreement
+row still holds. Most of the term is a gain, which SNDR does not see, but its
+part that is not a gain, about 1.3 mV (0.2 LSB), is missing from the model's
+SNDR.

@@ -21,6 +21,7 @@ module sar_control (
   logic       decision;
   logic       rest;
   logic       dummy;
+  logic [2:0] step;
   logic [7:0] pa_q, pb_q, na_q, nb_q;
   logic [7:0] code;
 
@@ -64,6 +65,9 @@ module sar_control (
       rest <= (cycle == 4'd0);
 
   // Move one step per cycle
+  // Cycle 2 moves step 1 (bit 0) and cycle 9 moves step 8 (bit 7).
+  assign step = 3'(cycle - 4'd2);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pa_q <= 8'h00;
@@ -75,14 +79,11 @@ module sar_control (
       pb_q <= 8'hff;
       na_q <= 8'h00;
       nb_q <= 8'hff;
-    end else begin
-      for (int step = 0; step < 8; step++)
-        if (cycle == 4'(step + 2)) begin
-          pa_q[step] <= decision;
-          nb_q[step] <= ~decision;
-          pb_q[step] <= decision;
-          na_q[step] <= ~decision;
-        end
+    end else if (cycle >= 4'd2 && cycle <= 4'd9) begin
+      pa_q[step] <= decision;
+      nb_q[step] <= ~decision;
+      pb_q[step] <= decision;
+      na_q[step] <= ~decision;
     end
 
   // Gate the controls to rest

@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build logic]
+set parameters [file join $root tests cases model_ideal.txt]
 file mkdir $build
 
 set benches {
@@ -11,11 +12,12 @@ set benches {
 set broken 0
 set figures {}
 
-# Compile one bench with the controller
+# Compile one bench with the controller and the core model
 proc compile {name} {
     global root build
     set command [list iverilog -g2012 -Wall -Wno-timescale -o [file join $build $name.vvp] -s $name \
-        [file join $root tests logic $name.sv] [file join $root rtl sar_control.sv]]
+        [file join $root tests logic $name.sv] [file join $root rtl sar_control.sv] \
+        [file join $root model arecto_model.sv]]
     if {[catch {exec {*}$command 2>@1} message]} {
         puts "logic: $name did not compile"
         puts $message
@@ -30,8 +32,8 @@ proc compile {name} {
 # Run one bench and keep its figure line
 # The bench's own lines are echoed as they come, so a long run shows its progress.
 proc simulate {name figure} {
-    global build figures
-    if {[catch {open |[list vvp -n [file join $build $name.vvp] 2>@1] r} channel]} {
+    global build figures parameters
+    if {[catch {open |[list vvp -n [file join $build $name.vvp] +parameters=$parameters 2>@1] r} channel]} {
         puts "logic: $name did not start: $channel"
         return 0
     }

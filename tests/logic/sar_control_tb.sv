@@ -6,6 +6,8 @@ module sar_control_tb;
 
   localparam real         HALF_PERIOD = 416.667;
   localparam real         LATCH_DELAY = 40.0;
+  localparam real         VDDA = 1.2;
+  localparam real         VREF = 1.0;
   localparam int          CYCLES = 12;
   localparam int          WATCHDOG_CYCLES = 20000;
   localparam int          MAX_REPORTS = 25;
@@ -17,6 +19,13 @@ module sar_control_tb;
   logic       comp_n = 1'b1;
   logic       sample;
   logic       strobe_en;
+  logic       strobe;
+  logic       enable_latched = 1'b0;
+  logic       model_comp_p;
+  logic       model_comp_n;
+  real        vinp = VREF / 2.0;
+  real        vinn = VREF / 2.0;
+  string      parameters;
   logic       valid;
   logic [7:0] pa, pb, na, nb;
   logic [7:0] data;
@@ -41,8 +50,31 @@ module sar_control_tb;
     .valid     (valid)
   );
 
+  arecto_model core (
+    .vdda   (VDDA),
+    .vss    (0.0),
+    .vref   (VREF),
+    .vinp   (vinp),
+    .vinn   (vinn),
+    .sample (sample),
+    .strobe (strobe),
+    .pa     (pa),
+    .nb     (nb),
+    .pb     (pb),
+    .na     (na),
+    .comp_p (model_comp_p),
+    .comp_n (model_comp_n)
+  );
+
   // Run the clock at 1.2 MHz
   always #(HALF_PERIOD) clk = ~clk;
+
+  // Gate the strobe as the kit clock gate does
+  always @(posedge clk or strobe_en)
+    if (clk)
+      enable_latched = strobe_en;
+
+  assign strobe = ~clk & enable_latched;
 
   // Report a failure
   function automatic void fail(input string message);
@@ -92,9 +124,7 @@ module sar_control_tb;
     return (value < 0.0) ? -value : value;
   endfunction
 
-  // Plant: ideal sampler, CDAC and comparator, in LSB
-  real  input_lsb = 0.0;
-  real  held = 0.0;
+  // Core model with an override on its decisions
   int   comparison = 0;
   int   flip_at = 0;
   int   unresolved_at = 0;
@@ -103,46 +133,38 @@ module sar_control_tb;
   real  residue_seen [1:9];
   logic decision_seen [1:9];
 
-  // Shift the top-plate difference by the moved half-caps
-  function automatic real plate_shift();
-    real shift;
-    shift = 0.0;
-    for (int index = 0; index < 8; index++)
-      shift += step_size(index + 1) / 2.0
-             * ((na[index] === 1'b1 ? 1.0 : 0.0) - (pa[index] === 1'b1 ? 1.0 : 0.0)
-              + (nb[index] === 1'b1 ? 1.0 : 0.0) - (pb[index] === 1'b1 ? 1.0 : 0.0));
-    return shift;
-  endfunction
+  // Apply a differential input around mid-level
+  task automatic apply_input(input real value);
+    vinp = VREF / 2.0 + 0.5 * value * core.lsb_v;
+    vinn = VREF / 2.0 - 0.5 * value * core.lsb_v;
+  endtask
 
   function automatic real top_difference();
-    return (sample === 1'b1) ? input_lsb : held + plate_shift();
+    return core.difference_v() / core.lsb_v;
   endfunction
-
-  // Hold the input when the switches open
-  always @(negedge sample)
-    held = input_lsb - plate_shift();
 
   // Restart the comparison count
   always @(negedge sample or negedge rst_n)
     comparison = 0;
 
-  // Compare in the low half of the clock
-  always @(negedge clk)
-    if (strobe_en === 1'b1 && rst_n === 1'b1) begin : compare
+  // Pass each decision of the model on, flipped or unresolved where a case asks
+  // The model's outputs settle 20 ns after the strobe, before they are read.
+  always @(posedge strobe)
+    if (rst_n === 1'b1) begin : compare
       real  residue;
       logic decision;
       int   index;
       comparison = comparison + 1;
       index = comparison;
-      residue = top_difference();
-      decision = residue > 0.0;
+      #(LATCH_DELAY);
+      residue = core.compared_v / core.lsb_v;
+      decision = model_comp_p & ~model_comp_n;
       if (index == flip_at)
         decision = ~decision;
       if (index >= 1 && index <= 9) begin
         residue_seen[index] = residue;
         decision_seen[index] = (index == unresolved_at) ? 1'b0 : decision;
       end
-      #(LATCH_DELAY);
       if (index == unresolved_at) begin
         comp_p = unresolved_level;
         comp_n = unresolved_level;
@@ -294,7 +316,7 @@ module sar_control_tb;
       fail($sformatf("%s: sampling never started", label));
       return;
     end
-    input_lsb = value;
+    apply_input(value);
     flip_at = flip;
     unresolved_at = unresolved;
     unresolved_level = level;
@@ -324,7 +346,7 @@ module sar_control_tb;
       fail($sformatf("%s: no valid for input %.2f LSB", label, value));
     else if (data !== expected)
       fail($sformatf("%s: input %.2f LSB gave code %0d, expected %0d", label, value, data, expected));
-    if (flip > 0 && residue_seen[flip] != expected_residue)
+    if (flip > 0 && magnitude(residue_seen[flip] - expected_residue) > 1.0e-6)
       fail($sformatf("%s: residue %.2f LSB at comparison %0d, reference %.2f", label, residue_seen[flip], flip,
                      expected_residue));
   endtask
@@ -378,6 +400,10 @@ module sar_control_tb;
 
     $timeformat(-9, 1, " ns", 0);
     $display("logic: conversion control testbench");
+    if (!$value$plusargs("parameters=%s", parameters))
+      $fatal(1, "logic: no +parameters=FILE for the core model");
+    core.load(parameters);
+    $display("logic: core model from %s, LSB %.3f mV", parameters, 1.0e3 * core.lsb_v);
 
     // Power-up reset
     // Checking starts after the first edge in reset, once the outputs have left X.
@@ -385,7 +411,6 @@ module sar_control_tb;
     rst_n = 1'b0;
     #1;
     check_reset_values("power-up reset");
-    held = 0.0;
     @(posedge clk);
     #2;
     checking = 1'b1;

@@ -1,0 +1,156 @@
+// Model DC testbench
+
+`timescale 1ns / 1ps
+
+module dc_tb;
+
+  localparam real HALF_PERIOD = 416.667;
+  localparam int  CYCLES = 12;
+  localparam int  INPUT_CYCLE = 6;
+  localparam real VDDA = 1.2;
+  localparam real VREF = 1.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       comp_p;
+  logic       comp_n;
+  logic       sample;
+  logic       strobe_en;
+  logic       strobe;
+  logic       enable_latched = 1'b0;
+  logic       valid;
+  logic [7:0] pa, pb, na, nb;
+  logic [7:0] data;
+  real        vinp = VREF / 2.0;
+  real        vinn = VREF / 2.0;
+
+  string parameters;
+  string inputs_path;
+  string codes_path;
+  real   inputs [$];
+  int    codes [$];
+
+  sar_control control (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .comp_p    (comp_p),
+    .comp_n    (comp_n),
+    .sample    (sample),
+    .strobe_en (strobe_en),
+    .pa        (pa),
+    .pb        (pb),
+    .na        (na),
+    .nb        (nb),
+    .data      (data),
+    .valid     (valid)
+  );
+
+  arecto_model core (
+    .vdda   (VDDA),
+    .vss    (0.0),
+    .vref   (VREF),
+    .vinp   (vinp),
+    .vinn   (vinn),
+    .sample (sample),
+    .strobe (strobe),
+    .pa     (pa),
+    .nb     (nb),
+    .pb     (pb),
+    .na     (na),
+    .comp_p (comp_p),
+    .comp_n (comp_n)
+  );
+
+  // Run the clock at 1.2 MHz
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Gate the strobe as the kit clock gate does
+  always @(posedge clk or strobe_en)
+    if (clk)
+      enable_latched = strobe_en;
+
+  assign strobe = ~clk & enable_latched;
+
+  // Collect the codes
+  always @(negedge clk)
+    if (valid === 1'b1) begin
+      if ($isunknown(data))
+        $fatal(1, "dc_tb: unknown code %b", data);
+      codes.push_back(data);
+    end
+
+  // Read the inputs, one differential voltage a line
+  task automatic read_inputs();
+    int    file;
+    int    line_number;
+    string line;
+    string text;
+    string tail;
+    real   value;
+    file = $fopen(inputs_path, "r");
+    if (file == 0)
+      $fatal(1, "dc_tb: cannot open inputs %s", inputs_path);
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      if ($sscanf(line, "%s", text) <= 0)
+        continue;
+      if ($sscanf(line, "%f %s", value, tail) != 1)
+        $fatal(1, "dc_tb: %s line %0d is not one number", inputs_path, line_number);
+      inputs.push_back(value);
+    end
+    $fclose(file);
+    if (inputs.size() == 0)
+      $fatal(1, "dc_tb: %s holds no input", inputs_path);
+  endtask
+
+  initial begin : run
+    int file;
+    int rising;
+    int next;
+
+    if (!$value$plusargs("parameters=%s", parameters))
+      $fatal(1, "dc_tb: no +parameters=FILE");
+    if (!$value$plusargs("inputs=%s", inputs_path))
+      $fatal(1, "dc_tb: no +inputs=FILE");
+    if (!$value$plusargs("codes=%s", codes_path))
+      $fatal(1, "dc_tb: no +codes=FILE");
+    read_inputs();
+    core.load(parameters);
+    $display("dc_tb: %0d inputs from %s, LSB %.4f mV, full scale %.2f mV", inputs.size(), inputs_path,
+             1.0e3 * core.lsb_v, 1.0e3 * core.full_scale_v);
+
+    // Reset, released on a falling edge
+    #10;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+
+    // Set each input in cycle 6 of the conversion before its own
+    // Rising edge r after the release starts cycle r + 1 of the dummy conversion,
+    // so cycle 6 of conversion m (the dummy is 0) starts at edge 12 m + 5.
+    next = 0;
+    for (rising = 1; rising <= CYCLES * (inputs.size() + 1); rising++) begin
+      @(posedge clk);
+      if (rising % CYCLES == INPUT_CYCLE - 1 && next < inputs.size()) begin
+        vinp = VREF / 2.0 + inputs[next] / 2.0;
+        vinn = VREF / 2.0 - inputs[next] / 2.0;
+        next++;
+      end
+    end
+    @(negedge clk);
+
+    if (codes.size() != inputs.size())
+      $fatal(1, "dc_tb: %0d codes for %0d inputs", codes.size(), inputs.size());
+    file = $fopen(codes_path, "w");
+    if (file == 0)
+      $fatal(1, "dc_tb: cannot write %s", codes_path);
+    foreach (inputs[index])
+      $fdisplay(file, "%.9g %0d", inputs[index], codes[index]);
+    $fclose(file);
+    $display("dc_tb: %0d codes written to %s", codes.size(), codes_path);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,192 @@
+# Model parameter tests
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model_params.tcl]
+source [file join $here .. scripts converter_bench.tcl]
+
+set scratch [file join $here .. build tests model_params]
+file mkdir $scratch
+
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc near {a b {tolerance 1e-12}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Write a settling log whose steps halve, with one residue per direction
+proc settling_log {{sign 1}} {
+    set lines {}
+    foreach direction {up down} move {-1 1} {
+        set level [expr {$direction eq "up" ? 0.9 : -0.9}]
+        lappend lines "base_$direction = $level"
+        for {set step 1} {$step <= 8} {incr step} {
+            set size [expr {0.4 / (1 << ($step - 1))}]
+            set level [expr {$level + $sign * $move * $size}]
+            set strobe [expr {$step == 3 ? $level + 0.001 * $move : $level}]
+            lappend lines "strobe_$direction$step = $strobe" "final_$direction$step = $level"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Settling
+test settling-sizes {d = 1 and d = 0 sizes come out positive, step 1 is 0.4 V and step 8 is 0.4/128} -body {
+    set found [params::settling [write_file settling.log [settling_log]]]
+    list [near [dict get $found step1_d1_v] 0.4] [near [dict get $found step8_d0_v] [expr {0.4 / 128}]] \
+        [near [dict get $found step2_d1_v] 0.2]
+} -result {1 1 1}
+
+test settling-residue-sign {a late strobe reads on the side the step came from, in both directions} -body {
+    set found [params::settling [write_file settling.log [settling_log]]]
+    list [near [dict get $found residue3_d1_v] -0.001] [near [dict get $found residue3_d0_v] 0.001] \
+        [near [dict get $found residue2_d1_v] 0]
+} -result {1 1 1}
+
+test settling-wrong-way {steps that move the wrong way keep their minus sign} -body {
+    set found [params::settling [write_file settling.log [settling_log -1]]]
+    near [dict get $found step1_d1_v] -0.4
+} -result 1
+
+test settling-missing {a log without a final value fails} -body {
+    params::settling [write_file settling.log [string map {final_down5 other} [settling_log]]]
+} -returnCodes error -match glob -result {no value for final_down5}
+
+# Switch
+proc switch_log {} {
+    return "ron_ohm = 1500\nron_ohm = 1520\nron_ohm = 1540\nron_ohm = 1560\nron_ohm = 1580\n\
+vheld_low = 0.040\nvlate_low = 0.041\nvheld_high = 0.960\nvlate_high = 0.958\n\
+vheld_mid_low = 0.5\nvlate_mid_low = 0.4999\nvheld_mid_high = 0.5\nvlate_mid_high = 0.5002\n"
+}
+
+test switch-ron {Ron keeps the bench's level order} -body {
+    set found [params::switch [write_file switch.log [switch_log]] 10e-6]
+    list [dict get $found ron1_ohm] [dict get $found ron_level1_v] [dict get $found ron5_ohm] [dict get $found ron_level5_v]
+} -result {1500 0.04 1580 0.96}
+
+test switch-droop {droop rates carry their sign and scale by the hold} -body {
+    set found [params::switch [write_file switch.log [switch_log]] 10e-6]
+    list [near [dict get $found droop_low_vps] 100 1e-6] [near [dict get $found droop_high_vps] -200 1e-6] \
+        [near [dict get $found droop_mid_low_vps] -10 1e-6] [near [dict get $found droop_mid_high_vps] 20 1e-6]
+} -result {1 1 1 1}
+
+test switch-short {four Ron values fail} -body {
+    params::switch [write_file switch.log [regsub {ron_ohm = 1580\n} [switch_log] {}]] 10e-6
+} -returnCodes error -match glob -result {*no five Ron*}
+
+test switch-hold {the hold is read from the deck} -body {
+    params::switch_hold [file join $here .. benches switch.sp]
+} -result 8.3e-6
+
+test switch-hold-missing {a deck without a hold fails} -body {
+    params::switch_hold [write_file deck.sp "title\n.param other=1u\n"]
+} -returnCodes error -match glob -result {no hold time*}
+
+# Array shares
+# Write the currents of copies whose plates carry 400 fF and whose lines carry
+# their index in fF on the P side and twice that on the N side.
+proc array_log {copies} {
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set lines {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend lines [format "vtopp_%d#branch = 0,%.10e" $copy [expr {-$omega * 400e-15}]]
+        lappend lines [format "vtopn_%d#branch = %.10e,0" $copy [expr {$omega * 400e-15}]]
+        set index 0
+        foreach port [params::array_ports] {
+            incr index
+            if {[string index $port 1] eq "p"} {
+                lappend lines [format "v%s_%d#branch = 0,%.10e" $port $copy [expr {$omega * $index * 1e-15}]]
+            } else {
+                lappend lines [format "v%s_%d#branch = %.10e,0" $port $copy [expr {-$omega * 2 * $index * 1e-15}]]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+test array-shares {a line's share is its coupling over its plate's total} -body {
+    set share [lindex [params::array_shares [write_file array.log [array_log 2]] 2] 1]
+    list [near [dict get $share ctop_p_f] 400e-15 1e-20] [near [dict get $share bpa1] [expr {1 / 400.0}] 1e-9] \
+        [near [dict get $share bna1] [expr {34 / 400.0}] 1e-9]
+} -result {1 1 1}
+
+test array-missing-copy {a missing copy fails} -body {
+    params::array_shares [write_file array.log [array_log 1]] 2
+} -returnCodes error -match glob -result {no currents of array copy 2*}
+
+test array-sign {a plate total of the wrong sign fails} -body {
+    params::array_shares [write_file array.log [regsub {vtopp_1#branch = 0,-} [array_log 1] {vtopp_1#branch = 0,}]] 1
+} -returnCodes error -match glob -result {*plate total*}
+
+test drawn-steps {a draw with a larger pa share scales the d = 1 step only} -body {
+    set nominal [dict create]
+    set shares [dict create]
+    for {set step 1} {$step <= 8} {incr step} {
+        dict set nominal step${step}_d1_v 0.1
+        dict set nominal step${step}_d0_v 0.1
+        foreach half {pa pb na nb} { dict set shares b$half$step 0.01 }
+    }
+    set drawn [dict replace $shares bpa2 0.012]
+    set steps [params::drawn_steps $nominal $shares $drawn]
+    list [near [dict get $steps step2_d1_v] 0.11 1e-12] [near [dict get $steps step2_d0_v] 0.1 1e-12] \
+        [near [dict get $steps step1_d1_v] 0.1 1e-12]
+} -result {1 1 1}
+
+# Block decks
+test mismatch-header {every library but the diodes' turns to its mismatch section, with the seed} -body {
+    set header [write_file header.spice ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_wcs\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=1 reltol=1e-4\n.temp 27\n"]
+    set text [blocks::mismatch_header $header 7]
+    list [string match "*mos_tt_mismatch*" $text] [string match "*cap_wcs_mismatch*" $text] \
+        [string match "*dio_tt_mismatch*" $text] [string match "*.option seed=7 reltol=1e-4*" $text]
+} -result {1 1 0 1}
+
+test mismatch-header-empty {a header without libraries fails} -body {
+    blocks::mismatch_header [write_file header.spice ".temp 27\n"] 3
+} -returnCodes error -match glob -result {*loads no device library}
+
+test deck-includes {a netlist's cells replace the deck's own, other project files keep a full path} -body {
+    set netlist [write_file cells.spice ".subckt comparator a b\n.ends\n"]
+    set deck [blocks::deck benches/offset.sp /header.spice $netlist]
+    list [string match "*circuits/comparator.spice*" $deck] [regexp -line {^\.include /header.spice$} $deck] \
+        [regexp -all -line {^\.include .*sg13g2_stdcell\.spice$} $deck]
+} -result {0 1 1}
+
+test deck-root {the project root replaces $ROOT} -body {
+    set netlist [write_file cells.spice ".subckt comparator a b\n.ends\n"]
+    set deck [blocks::deck benches/converter.sp /header.spice $netlist]
+    list [string match {*$ROOT*} $deck] [string match "*$blocks::root/build/cosim/sar_cosim.vvp*" $deck] \
+        [string match "*.include $blocks::root/circuits/arecto_core.spice*" $deck]
+} -result {0 1 1}
+
+test errors-found {error lines are found, a figure named error is not} -body {
+    list [llength [blocks::errors "Error: unknown subckt\nerror_sum = 1\nTimestep too small at 1e-9\nmeas tran x find v(a) at=1 failed!\nok"]] \
+        [llength [blocks::errors "fine\nerror_sum = 2\n"]]
+} -result {3 0}
+
+# Agreement
+test agreement-differences {differences are absolute, code by code} -body {
+    agreement::differences {10 20 30} {11 20 28}
+} -result {1 0 2}
+
+test agreement-count {unequal counts fail} -body {
+    agreement::differences {10 20} {10}
+} -returnCodes error -match glob -result {2 transistor codes against 1*}
+
+test agreement-inputs {the converter deck's eight inputs are read in order} -body {
+    set inputs [agreement::inputs [file join $here .. benches converter.sp]]
+    list [llength $inputs] [lindex $inputs 0] [lindex $inputs 7]
+} -result {8 -0.8187 0.8207}
+
+test agreement-inputs-missing {a deck without the inputs fails} -body {
+    agreement::inputs [write_file deck.sp "title\n.param vd1=0.1\n"]
+} -returnCodes error -match glob -result {no input vd2*}
+
+cleanupTests
