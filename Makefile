@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/sar_cosim.vvp
 RTL := rtl/sar_control.sv
 
-.PHONY: all build netlists layout layout-png cosim test logic flow converter sim signoff pending clean crossed converter-mismatch linearity datasheet-runs datasheet-plots
+.PHONY: all build netlists layout layout-png cosim test logic flow converter sim signoff pending clean crossed converter-mismatch linearity datasheet-runs datasheet-plots budget
 
 all: build
 
@@ -78,6 +78,16 @@ linearity: build
 # Run the model's SNDR draws and its DC ramp at every corner, for the datasheet
 datasheet-runs: linearity
 	signoff sim $(CONFIG) model_sndr --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/sndr
+
+# Take the model's error terms one at a time out of 20 draws at every corner (make -j3 budget)
+BUDGET := build/budget/typ.txt build/budget/slow_cold.txt build/budget/fast_hot.txt
+budget: $(BUDGET)
+	@for file in $(BUDGET); do echo "$$file:"; cat $$file; done
+
+build/budget/%.txt: build/datasheet/sndr/spec/model_sndr/%/command.log
+	@mkdir -p $(dir $@)
+	tclsh scripts/model_budget.tcl $(dir $<) build/budget/$* > $@.part
+	mv $@.part $@
 
 # Draw the datasheet's plots from the runs of make datasheet-runs
 datasheet-plots:

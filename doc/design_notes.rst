@@ -405,21 +405,28 @@ minutes of CPU.
 Model gain against the transistors
 ----------------------------------
 
-On the eight agreement inputs the model's codes differ from the transistors'
-by 1 LSB at 3 inputs at typical, 4 at fast_hot and 6 at slow_cold, always
-toward the ends of the range (`signoff sim signoff/arecto.toml converter` at
-each corner). The model's LSB, the sum of the settling bench's 16 steps over
-254, is 6.810 mV at typical, and the transistors' fitted LSB is 6.855 mV, so
-the model's gain is 0.66 % high (0.84 % at slow_cold, 0.90 % at fast_hot).
+On the eight agreement inputs the first model's codes differed from the
+transistors' by 1 LSB at 3 inputs at typical, 4 at fast_hot and 6 at
+slow_cold, always toward the ends of the range (`signoff sim
+signoff/arecto.toml converter` at each corner). The model's LSB, the sum of
+the settling bench's 16 steps over 254, was 6.810 mV at typical, and the
+transistors' fitted LSB 6.855 mV, so the model's gain was 0.66 % high
+(0.84 % at slow_cold, 0.90 % at fast_hot).
 
 The converter's own record at typical shows where it goes. Between the fall
 of sample and the first strobe the held difference shrinks toward zero by
-1.6 mV at 118 mV, 2.2 mV at 350 mV, 2.9 mV at 585 mV and 4.6 mV at 820 mV,
-about 0.2 mV in the first 2 ns and the rest over 400 ns, and the residue at
-the last strobe matches the shrunken value. That is about 1.3 mV toward zero
-plus 0.4 % of the input. No block run carries it: the switch bench moves its
-held plate by under 0.1 mV after 20 ns, and the held-plate bench's bend about
-its fitted line is 0.018 LSB. Its cause has not been found. The agreement
-row still holds. Most of the term is a gain, which SNDR does not see, but its
-part that is not a gain, about 1.3 mV (0.2 LSB), is missing from the model's
-SNDR.
+1.6 mV at 118 mV, 2.2 mV at 350 mV, 2.9 mV at 585 mV and 4.6 mV at 820 mV.
+A short deck of the core at typical with the controls at rest and no strobe,
+not kept, split the 4.6 mV at 820 mV. The switches take 1.1 mV within 20 ns
+and the comparator 3.4 mV over the following 400 ns. With the bottom plates
+then stepped to bring the plates back near balance, the comparator's share
+was still there, so it is a loss of charge from the held plates and not a
+Miller charge that returns at balance.
+
+The switches' share is the slope of the sampling pedestal, which the switch
+bench already measures at 0.04, 0.5 and 0.96 V. The model now takes these
+three held levels as a pedestal that is piecewise linear in the input.
+The comparator's share is not in any block run and is not in the model.
+It is about 1.4 mV at 118 mV and 3.4 mV at 820 mV, always toward zero, so
+mostly a gain, which SNDR does not see. Its cause inside the comparator has
+not been found.

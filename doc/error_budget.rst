@@ -11,75 +11,94 @@ differential by design.
 Terms
 -----
 
-The column "this release" gives what the second release's runs show, on the
-schematic of every block with the CDAC array extracted where it takes part.
-The sndr row itself needs the real-number model, which is not built yet, so
-no term has been checked against the 45 dB row.
+Each term has three figures: the plan's rms, the model's rms, and what the
+block benches show. The model's figure comes from ``make -j3 budget``: 20
+draws of the model at each corner are run once with every term and once
+more with each term taken out, and the term is the root of the difference
+of the two mean squared errors. The errors include the quantization of an
+8-bit sine, about 0.29 LSB, so a term that moves the quantization pattern
+(the static offset, say) reads a few hundredths of an LSB on its own, and a
+term below about 0.05 LSB is within that spread. The model's parameters come
+from block runs on the schematic of every block with the CDAC array
+extracted, at the same corner (`signoff sim signoff/arecto.toml model_sndr`
+at each corner, `make datasheet-runs`). The sndr row itself judges the worst
+of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
+48.44 dB at fast_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 30 24
+   :widths: 20 10 20 30 20
 
    * - Term
      - Planned rms
-     - Peak bound
-     - This release
+     - Model rms, typ / slow_cold / fast_hot
+     - Block benches
      - Rows that hold it
-   * - kT/C noise, 2kT/Ctop at 85 C
+   * - kT/C noise, kT/Ctop on each plate
      - 0.03 LSB
-     -
-     - 0.021 LSB, calculated from Ctop of 442 fF (not simulated)
+     - KTC_FIGURES, from the noise term less the comparator's
+     - 0.021 LSB from Ctop of 463 fF at 85 C (array run of the model bench)
      - sndr
-   * - cap_cmim mismatch, worst of 200 draws
+   * - cap_cmim mismatch, 200 draws
      - 0.12 LSB
-     -
-     - not taken over 200 draws yet. Over 10 fixed-seed samples of the
-       settling bench at typical, step 1 lies within 63.87 to 64.25 LSB and
-       every other step within 0.13 LSB of its weight (rows
-       stepK_size_mismatch)
-     - sndr, linearity
-   * - comparator noise
+     - MISMATCH_FIGURES (20 draws)
+     - step 1 within 63.87 to 64.25 LSB, every other step within 0.13 LSB of
+       its weight, over 10 samples of the settling bench at typical; each
+       draw of the model takes one copy of the drawn array with its own
+       mismatch
+     - sndr, linearity, stepK_size_mismatch
+   * - comparator noise (estimate from .noise)
      - 0.10 LSB
-     -
-     - 0.024 to 0.035 LSB (172 to 247 uV), an estimate from .noise on the
-       preamplifier, bench comparator_noise at the three corners
+     - COMPARATOR_FIGURES
+     - 172 to 247 uV, 0.024 to 0.035 LSB, on the preamplifier (bench
+       comparator_noise)
      - sndr, comparator_noise
-   * - sampling distortion and hold leakage
-     - 0.17 LSB
-     - 0.25 LSB at 90 % of full scale, fast_hot
-     - Ron 1.4 to 2.4 kOhm and flat within 11.4 % (switch bench), so
-       tracking distortion is below 0.02 LSB. Hold droop is 0.0015 LSB with
-       the plate at mid-level and 0.73 LSB at fast_hot with the plate held
-       at one rail for the whole hold, which is out of reach (see below)
-     - sndr, linearity, switch_droop, switch_droop_mid
+   * - sampling: tracking through Ron
+     - 0.17 LSB with the leakage
+     - TRACKING_FIGURES
+     - Ron 1.4 to 2.4 kOhm and flat within 11.4 % (switch bench)
+     - sndr, linearity, switch_ron_flatness
+   * - sampling pedestal of the switches
+     - (with the above)
+     - PEDESTAL_FIGURES
+     - held levels 1.1 to 2.0 mV below the input at 0.04 V and 2.3 to
+       3.2 mV below it at 0.96 V (switch bench), so about 0.13 % of gain
+     - sndr, agreement
+   * - hold leakage
+     - (with the above)
+     - DROOP_FIGURES
+     - 0.0015 LSB with the plate at mid-level, 0.73 LSB at fast_hot with the
+       plate held at one rail for the whole hold (out of reach, see below)
+     - sndr, switch_droop, switch_droop_mid
    * - held-plate bend of the comparator
      - none planned
-     - 0.05 LSB
-     - 0.018 LSB peak at fast_hot (held_plate bench), about 0.008 LSB rms on
-       a -0.5 dBFS sine, from the 17 points of that bench by interpolation.
-       It was 0.17 LSB peak and 0.066 LSB rms before the preamplifier's
-       outputs were equalized while sampling
-     - held_plate_bend, sndr
+     - not in the model
+     - 0.018 LSB peak at fast_hot, about 0.008 LSB rms on a -0.5 dBFS sine
+       (held_plate bench)
+     - held_plate_bend
    * - settling
      - 0.10 LSB
-     - 0.25 LSB at the strobe
-     - 0.019 LSB worst (fast_hot), settling bench on the extracted array,
-       all 16 steps; 0.001 LSB over 10 mismatch samples at typical
+     - SETTLING_FIGURES
+     - 0.019 LSB worst at the strobe (fast_hot), 0.001 LSB over 10 mismatch
+       samples at typical (settling bench)
      - sndr, settling, settling_mismatch
    * - divider loading
      - 0.03 LSB
-     - 0.05 LSB on the fractional steps
-     - steps 7 and 8 within 0.04 LSB of 2 and 1 at every corner (settling
-       bench). The switches' middle nodes now hang on the divider's mid
-       tap, which dips VR1 and VR3 by up to 41 mV as sampling ends and
-       recovers within 0.3 mV before the first strobe
+     - in the step sizes, which the model takes from the settling bench
+     - steps 7 and 8 within 0.04 LSB of 2 and 1 at every corner
      - sndr, settling, step7_size, step8_size
-   * - total
-     - 0.25 LSB (46.9 dB)
-     -
-     - not closed: the mismatch over 200 draws and the leakage at
-       -0.5 dBFS need the model
+   * - all terms with quantization
+     - 0.38 LSB for 45 dB
+     - ALL_FIGURES (20 draws, mean)
+     - the worst of 200 draws is 48.39 dB at typ, 0.33 LSB
      - sndr
+   * - loss of the held difference in the comparator
+     - none planned
+     - not in the model
+     - about 1.4 mV at 118 mV and 3.4 mV at 820 mV, toward zero, found in
+       the converter's record and a short deck of the core at typical (see
+       the design notes), mostly a gain
+     - agreement
    * - comparator offset
      - static
      - 6.5 mV sigma designed, 8 mV row
@@ -98,9 +117,11 @@ Linearity
 
 The linearity row adds peaks: quantization 0.5 LSB, leakage 0.25 LSB,
 settling 0.25 LSB, divider 0.05 LSB and common mode 0.1 LSB, so 1.15 LSB
-against 1.5 LSB. The converter runs of this release give at most 0.58 LSB
-of distance from the best-fit line (at typical), and at most 0.46 LSB on two
-mismatch samples at typical.
+against 1.5 LSB. The converter runs give at most 0.58 LSB of distance from
+the best-fit line (at typical), and at most 0.46 LSB on two mismatch samples
+at typical. A DC ramp of 4096 inputs through the nominal model
+(`make linearity`) gives a worst DNL of +0.39 LSB and a worst INL of
+-0.25 LSB, both at fast_hot.
 
 Hold leakage
 ------------
@@ -113,8 +134,10 @@ the plate sees only the plate's distance from mid-level. In a conversion the
 plates move toward mid-level within the first steps, and the droop there is
 0.0015 LSB at fast_hot. A plate held at one rail for the whole hold still
 droops 0.73 LSB, because the inner device can't be narrower than 0.5 um
-without losing the Ron row at slow_cold. The model will take the droop from
-the block runs, so the sndr row will judge it at the -0.5 dBFS amplitude.
+without losing the Ron row at slow_cold. The model takes its droop rates
+from the switch bench at each corner, and at the -0.5 dBFS test the droop
+term reads DROOP_TEXT, because the plates leave the rails within the first
+steps.
 
 Power
 -----

@@ -36,6 +36,9 @@ module arecto_model #(
   real residue_d0_v [1:8];
   real ron_ohm [1:5];
   real ron_level_v [1:5];
+  real pedestal_low_v;
+  real pedestal_mid_v;
+  real pedestal_high_v;
   real source_ohm;
   real ctop_p_f;
   real ctop_n_f;
@@ -139,6 +142,9 @@ module arecto_model #(
       parameter_names.push_back($sformatf("ron%0d_ohm", level));
       parameter_names.push_back($sformatf("ron_level%0d_v", level));
     end
+    parameter_names.push_back("pedestal_low_v");
+    parameter_names.push_back("pedestal_mid_v");
+    parameter_names.push_back("pedestal_high_v");
     parameter_names.push_back("source_ohm");
     parameter_names.push_back("ctop_p_f");
     parameter_names.push_back("ctop_n_f");
@@ -231,6 +237,9 @@ module arecto_model #(
       ron_ohm[level] = value_of($sformatf("ron%0d_ohm", level));
       ron_level_v[level] = value_of($sformatf("ron_level%0d_v", level));
     end
+    pedestal_low_v = value_of("pedestal_low_v");
+    pedestal_mid_v = value_of("pedestal_mid_v");
+    pedestal_high_v = value_of("pedestal_high_v");
     source_ohm = value_of("source_ohm");
     ctop_p_f = value_of("ctop_p_f");
     ctop_n_f = value_of("ctop_n_f");
@@ -331,6 +340,14 @@ module arecto_model #(
       if (level <= ron_level_v[point])
         return between(level, ron_level_v[point - 1], ron_ohm[point - 1], ron_level_v[point], ron_ohm[point]);
     return ron_ohm[5];
+  endfunction
+
+  // Sampling pedestal: held level less the input as the switch opens
+  // Piecewise linear in the input through 0.04, 0.5 and 0.96 V.
+  function real pedestal(input real level);
+    if (level < DROOP_MID_V)
+      return between(level, DROOP_LOW_V, pedestal_low_v, DROOP_MID_V, pedestal_mid_v);
+    return between(level, DROOP_MID_V, pedestal_mid_v, DROOP_HIGH_V, pedestal_high_v);
   endfunction
 
   // Droop rate of a held plate
@@ -466,11 +483,12 @@ module arecto_model #(
       if (input_n_at == now_ns && input_n_before_at >= 0.0)
         slope_n = (input_n - input_n_before) / ((input_n_at - input_n_before_at) * 1.0e-9);
 
-      // Tracking lag: held = vin - tau dvin/dt, tau = (Ron(vin) + source_ohm) ctop
+      // Tracking lag and pedestal: held = vin - tau dvin/dt + pedestal(vin),
+      // tau = (Ron(vin) + source_ohm) ctop
       tau_p = (ron(source_p) + source_ohm) * ctop_p_f;
       tau_n = (ron(source_n) + source_ohm) * ctop_n_f;
-      held_p = source_p - tau_p * slope_p;
-      held_n = source_n - tau_n * slope_n;
+      held_p = source_p - tau_p * slope_p + pedestal(source_p);
+      held_n = source_n - tau_n * slope_n + pedestal(source_n);
 
       // Leftover of the previous plate value: exp(-t_track / tau)
       if (closed) begin

@@ -1,5 +1,7 @@
 # Datasheet plots
 
+source [file join [file dirname [info script]] spectrum.tcl]
+
 namespace eval datasheet {
     variable corners {typ slow_cold fast_hot}
     variable draws 200
@@ -13,30 +15,6 @@ namespace eval datasheet {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable view "model, parameters from block runs on the schematic with the extracted CDAC array"
     variable run "make datasheet-runs"
-}
-
-# Read 'draw code' lines into a dict of code lists, one a draw
-proc datasheet::read_codes {path} {
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} { continue }
-        if {[scan $line "%d %d %s" draw code rest] != 2 || $draw < 1 || $code < 0 || $code > 255} {
-            close $handle
-            error "line $number of $path is no 'draw code' pair: $line"
-        }
-        lappend codes($draw) $code
-    }
-    close $handle
-    if {[array size codes] == 0} {
-        error "$path holds no codes"
-    }
-    set found [dict create]
-    foreach draw [lsort -integer [array names codes]] {
-        dict set found $draw $codes($draw)
-    }
-    return $found
 }
 
 # Check that draws 1 to count are there, each with the given number of codes
@@ -85,34 +63,6 @@ proc datasheet::read_log {path} {
         error "$path gives [llength $noise] values of noise_estimate_uv_rms, not one"
     }
     return [dict create sndr $sndr noise_uv [lindex $noise 0]]
-}
-
-# Read 'input_v code' lines of a DC ramp, inputs ascending
-proc datasheet::read_ramp {path} {
-    set handle [open $path r]
-    set pairs {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} { continue }
-        set fields [regexp -all -inline {\S+} $line]
-        lassign $fields input code
-        if {[llength $fields] != 2 || ![string is double -strict $input]
-            || ![string is integer -strict $code] || $code < 0 || $code > 255} {
-            close $handle
-            error "line $number of $path is no 'input_v code' pair: $line"
-        }
-        if {[llength $pairs] > 0 && $input <= [lindex $pairs end 0]} {
-            close $handle
-            error "line $number of $path: input $input does not ascend"
-        }
-        lappend pairs [list [expr {double($input)}] [scan $code %d]]
-    }
-    close $handle
-    if {[llength $pairs] < 2} {
-        error "$path holds [llength $pairs] ramp points"
-    }
-    return $pairs
 }
 
 # Read 'code dnl_lsb inl_lsb' lines for codes 1 to last, in order
@@ -599,7 +549,7 @@ proc datasheet::main {root out} {
     set typ [dict get $figures typ]
     set draw [dict get $typ worst_draw]
     puts stderr "datasheet_plots: reading the codes at typ"
-    set found [read_codes [file join $root sndr spec model_sndr typ codes.txt]]
+    set found [spectrum::read_codes [file join $root sndr spec model_sndr typ codes.txt]]
     check_draws $found $draws $samples
     puts stderr "datasheet_plots: transforming draw $draw"
     set amplitudes [amplitudes [dict get $found $draw]]
@@ -609,7 +559,7 @@ proc datasheet::main {root out} {
     if {abs($own - [dict get $typ worst]) > 0.01} {
         error [format "draw %d at typ gives SNDR %.3f dB from its codes and %.3f dB in the log" $draw $own [dict get $typ worst]]
     }
-    set pairs [read_ramp [file join $root ramp spec model_ramp typ ramp.txt]]
+    set pairs [spectrum::read_ramp [file join $root ramp spec model_ramp typ ramp.txt]]
 
     # Draw the plots
     set folder [file join $root plots]

@@ -30,7 +30,8 @@ proc model::compile {folder bench} {
     set root $blocks::root
     set image [file join $folder $bench.vvp]
     exec iverilog -g2012 -o $image -s $bench [file join $root benches model $bench.sv] \
-        [file join $root model arecto_model.sv] [file join $root rtl sar_control.sv] 2>@1
+        [file join $root benches model model_converter.sv] [file join $root model arecto_model.sv] \
+        [file join $root rtl sar_control.sv] 2>@1
     return $image
 }
 

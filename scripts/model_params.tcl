@@ -29,7 +29,7 @@ proc params::settling {log} {
     return $found
 }
 
-# Read Ron and the hold droop rates of the switch bench
+# Read Ron, the pedestals and the hold droop rates of the switch bench
 # Ron is printed at 0.04, 0.25, 0.5, 0.75 and 0.96 V in that order. A droop rate
 # is the held plate's move over the bench's hold, signed, upward positive.
 proc params::switch {log hold} {
@@ -50,6 +50,13 @@ proc params::switch {log hold} {
         lassign [measure::pick $values [list vheld_$case vlate_$case]] held late
         dict set found $name [expr {($late - $held) / $hold}]
     }
+
+    # Take the pedestal of each held level against the input it was sampled from
+    # The bench moves the input 25 ns after the fall of sample, after vheld is read.
+    lassign [measure::pick $values {vheld_low vheld_high vheld_mid_low vheld_mid_high}] low high mid_low mid_high
+    dict set found pedestal_low_v [expr {$low - [lindex $ron_levels 0]}]
+    dict set found pedestal_high_v [expr {$high - [lindex $ron_levels end]}]
+    dict set found pedestal_mid_v [expr {($mid_low + $mid_high) / 2.0 - 0.5}]
     return $found
 }
 

@@ -174,28 +174,7 @@ test enob-value {49.92 dB is 8 bits} -body {
     format %.2f [datasheet::enob 49.92]
 } -result 8.00
 
-# codes
-test codes-read {draws are read in order} -body {
-    set found [datasheet::read_codes [case codes.txt]]
-    list [dict get $found 1] [dict get $found 2]
-} -result {{10 12 11} {200 201 199}}
-
-test codes-garbled {a garbled line fails} -body {
-    datasheet::read_codes [case codes_garbled.txt]
-} -returnCodes error -match glob -result {line 3 of*}
-
-test codes-range {a code above 255 fails} -body {
-    datasheet::read_codes [write_file range.txt "1 10\n1 256\n"]
-} -returnCodes error -match glob -result {line 2 of*}
-
-test codes-missing {a missing file fails} -body {
-    datasheet::read_codes [file join $scratch absent.txt]
-} -returnCodes error -match glob -result {couldn't open*}
-
-test codes-empty {an empty file fails} -body {
-    datasheet::read_codes [write_file empty.txt ""]
-} -returnCodes error -match glob -result {*holds no codes}
-
+# draws
 test draws-count {a draw short of codes fails} -body {
     datasheet::check_draws [dict create 1 {1 2 3} 2 {1 2}] 2 3
 } -returnCodes error -result {draw 2 has 2 codes, not 3}
@@ -223,22 +202,6 @@ test log-missing {a missing log fails} -body {
 } -returnCodes error -match glob -result {couldn't open*}
 
 # ramp and linearity
-test ramp-read {inputs and codes are read} -body {
-    lindex [datasheet::read_ramp [case ramp.txt]] 1
-} -result {-0.01 127}
-
-test ramp-descending {an input that falls back fails} -body {
-    datasheet::read_ramp [case ramp_descending.txt]
-} -returnCodes error -match glob -result {line 3 of * does not ascend}
-
-test ramp-garbled {a code out of range fails} -body {
-    datasheet::read_ramp [write_file ramp_range.txt "0.1 12\n0.2 300\n"]
-} -returnCodes error -match glob -result {line 2 of*}
-
-test ramp-missing {a missing ramp fails} -body {
-    datasheet::read_ramp [file join $scratch absent.txt]
-} -returnCodes error -match glob -result {couldn't open*}
-
 test linearity-read {rows of code, DNL and INL} -body {
     lindex [datasheet::read_linearity [case linearity.txt] 4] 2
 } -result {3 0.3 -0.11}

@@ -78,6 +78,17 @@ test switch-droop {droop rates carry their sign and scale by the hold} -body {
         [near [dict get $found droop_mid_low_vps] -10 1e-6] [near [dict get $found droop_mid_high_vps] 20 1e-6]
 } -result {1 1 1 1}
 
+test switch-pedestal {pedestals are the held levels less the sampled inputs, the mid one the mean of two} -body {
+    set found [params::switch [write_file switch.log [switch_log]] 10e-6]
+    list [near [dict get $found pedestal_low_v] 0 1e-12] [near [dict get $found pedestal_high_v] 0 1e-12] \
+        [near [dict get $found pedestal_mid_v] 0 1e-12]
+} -result {1 1 1}
+
+test switch-pedestal-sign {a held level below its input reads negative} -body {
+    set found [params::switch [write_file switch.log [string map {{vheld_high = 0.960} {vheld_high = 0.957}} [switch_log]]] 10e-6]
+    format %.4f [dict get $found pedestal_high_v]
+} -result -0.0030
+
 test switch-short {four Ron values fail} -body {
     params::switch [write_file switch.log [regsub {ron_ohm = 1580\n} [switch_log] {}]] 10e-6
 } -returnCodes error -match glob -result {*no five Ron*}

@@ -28,8 +28,8 @@ proc compile_bench {} {
     file delete $bench
     puts "model test: compiling dc_tb"
     exec iverilog -g2012 -Wall -Wno-timescale -o $bench -s dc_tb \
-        [file join $root benches model dc_tb.sv] [file join $root model arecto_model.sv] \
-        [file join $root rtl sar_control.sv] 2>@1
+        [file join $root benches model dc_tb.sv] [file join $root benches model model_converter.sv] \
+        [file join $root model arecto_model.sv] [file join $root rtl sar_control.sv] 2>@1
     return [file exists $bench]
 }
 
@@ -149,6 +149,11 @@ test model-full-scale {steps that add up to no full scale stop the run} -body {
     foreach step {1 2 3 4 5 6 7 8} { lappend changes step${step}_d1_v 0 step${step}_d0_v 0 }
     refused no_full_scale [parameters_with no_full_scale $changes]
 } -match glob -result {1 *no positive full scale*}
+
+test model-pedestal {a pedestal rising by 2 LSB from the low to the high input widens the codes} -body {
+    set parameters [parameters_with pedestal {pedestal_low_v -0.00715 pedestal_mid_v 0 pedestal_high_v 0.00715}]
+    list [convert pedestal_ideal $ideal {-100.5 100.5}] [convert pedestal $parameters {-100.5 100.5}]
+} -result {{27 228} {25 230}}
 
 # Settling, offset and droop
 test model-residue {a step 1 residue beyond the redundancy turns decision 2} -body {

@@ -7,19 +7,11 @@ module dc_tb;
   localparam real HALF_PERIOD = 416.667;
   localparam int  CYCLES = 12;
   localparam int  INPUT_CYCLE = 6;
-  localparam real VDDA = 1.2;
   localparam real VREF = 1.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       comp_p;
-  logic       comp_n;
-  logic       sample;
-  logic       strobe_en;
-  logic       strobe;
-  logic       enable_latched = 1'b0;
   logic       valid;
-  logic [7:0] pa, pb, na, nb;
   logic [7:0] data;
   real        vinp = VREF / 2.0;
   real        vinn = VREF / 2.0;
@@ -30,46 +22,17 @@ module dc_tb;
   real   inputs [$];
   int    codes [$];
 
-  sar_control control (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .comp_p    (comp_p),
-    .comp_n    (comp_n),
-    .sample    (sample),
-    .strobe_en (strobe_en),
-    .pa        (pa),
-    .pb        (pb),
-    .na        (na),
-    .nb        (nb),
-    .data      (data),
-    .valid     (valid)
-  );
-
-  arecto_model core (
-    .vdda   (VDDA),
-    .vss    (0.0),
-    .vref   (VREF),
-    .vinp   (vinp),
-    .vinn   (vinn),
-    .sample (sample),
-    .strobe (strobe),
-    .pa     (pa),
-    .nb     (nb),
-    .pb     (pb),
-    .na     (na),
-    .comp_p (comp_p),
-    .comp_n (comp_n)
+  model_converter converter (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .vinp  (vinp),
+    .vinn  (vinn),
+    .data  (data),
+    .valid (valid)
   );
 
   // Run the clock at 1.2 MHz
   always #(HALF_PERIOD) clk = ~clk;
-
-  // Gate the strobe as the kit clock gate does
-  always @(posedge clk or strobe_en)
-    if (clk)
-      enable_latched = strobe_en;
-
-  assign strobe = ~clk & enable_latched;
 
   // Collect the codes
   always @(negedge clk)
@@ -116,9 +79,9 @@ module dc_tb;
     if (!$value$plusargs("codes=%s", codes_path))
       $fatal(1, "dc_tb: no +codes=FILE");
     read_inputs();
-    core.load(parameters);
+    converter.core.load(parameters);
     $display("dc_tb: %0d inputs from %s, LSB %.4f mV, full scale %.2f mV", inputs.size(), inputs_path,
-             1.0e3 * core.lsb_v, 1.0e3 * core.full_scale_v);
+             1.0e3 * converter.core.lsb_v, 1.0e3 * converter.core.full_scale_v);
 
     // Reset, released on a falling edge
     #10;

@@ -6,21 +6,13 @@ module sndr_tb;
 
   localparam real CONVERSION_NS = 10000.0;
   localparam int  CYCLES = 12;
-  localparam real VDDA = 1.2;
   localparam real VREF = 1.0;
   localparam real BACKOFF_DB = -0.5;
   localparam real TWO_PI = 6.283185307179586;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       comp_p;
-  logic       comp_n;
-  logic       sample;
-  logic       strobe_en;
-  logic       strobe;
-  logic       enable_latched = 1'b0;
   logic       valid;
-  logic [7:0] pa, pb, na, nb;
   logic [7:0] data;
   real        vinp = VREF / 2.0;
   real        vinn = VREF / 2.0;
@@ -32,35 +24,13 @@ module sndr_tb;
   int    sine_cycles = 2007;
   int    codes_file;
 
-  sar_control control (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .comp_p    (comp_p),
-    .comp_n    (comp_n),
-    .sample    (sample),
-    .strobe_en (strobe_en),
-    .pa        (pa),
-    .pb        (pb),
-    .na        (na),
-    .nb        (nb),
-    .data      (data),
-    .valid     (valid)
-  );
-
-  arecto_model core (
-    .vdda   (VDDA),
-    .vss    (0.0),
-    .vref   (VREF),
-    .vinp   (vinp),
-    .vinn   (vinn),
-    .sample (sample),
-    .strobe (strobe),
-    .pa     (pa),
-    .nb     (nb),
-    .pb     (pb),
-    .na     (na),
-    .comp_p (comp_p),
-    .comp_n (comp_n)
+  model_converter converter (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .vinp  (vinp),
+    .vinn  (vinn),
+    .data  (data),
+    .valid (valid)
   );
 
   // Run the clock at 1.2 MHz
@@ -71,13 +41,6 @@ module sndr_tb;
     #416.667 clk = ~clk;
     #416.666 clk = ~clk;
   end
-
-  // Gate the strobe as the kit clock gate does
-  always @(posedge clk or strobe_en)
-    if (clk)
-      enable_latched = strobe_en;
-
-  assign strobe = ~clk & enable_latched;
 
   // Drive the sine at every rising clock edge
   // A phasor turned by one clock period per edge gives the sine at each edge
@@ -136,8 +99,8 @@ module sndr_tb;
       $fflush();
 
       // Load the draw
-      core.load($sformatf("%s/draw_%03d.txt", parameters, draw));
-      half_amplitude = 0.5 * $pow(10.0, BACKOFF_DB / 20.0) * core.full_scale_v;
+      converter.core.load($sformatf("%s/draw_%03d.txt", parameters, draw));
+      half_amplitude = 0.5 * $pow(10.0, BACKOFF_DB / 20.0) * converter.core.full_scale_v;
 
       // Reset, released on a falling edge
       @(negedge clk);

@@ -1,0 +1,317 @@
+Arecto datasheet
+================
+
+Arecto is an 8-bit, 100 kS/s differential successive-approximation ADC hard
+block for a low-power microcontroller on IHP SG13G2. Gate-bootstrapped NMOS
+switches sample the input onto a double-balanced, redundantly scaled
+capacitor DAC of 132 cap_cmim units, a preamplified StrongARM latch makes
+nine decisions, and a SystemVerilog controller turns them into a code in 12
+cycles of a 1.2 MHz clock. Every decision moves one half-weight down on one
+side and one up on the other, so the comparator's input common mode stays
+put. The two finest steps take fractional references from an rhigh divider.
+The block has no trim, so offset and gain error are stated untrimmed.
+
+Features
+--------
+
+- 8-bit code at 100 kS/s from a 1.2 MHz clock, 12 cycles a conversion
+- differential input of about +/-0.88 V around VREF/2, from a 1.0 V reference
+- 1.5 uW from VDDA and VREF at 100 kS/s, typical
+- redundant weights 128, 64, 28, 16, 8, 4, 4, 2, 1, so an early decision
+  that settling or noise turns by up to 8 LSB is corrected by the later steps
+- drawn, common-centroid CDAC unit array of 101.7 x 47.8 um
+- controller signed off on sg13g2_stdcell: 317 cells, 4870 um2
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 1 kOhm                    TOPP
+      VINP ──/\/\──┬── sample_switch ──────┬────────────────┐
+                  1 pF       │             │                │   ┌────────────┐ comp_p ┌─────────────┐
+                             │        cdac_array            ├───┤ comparator ├────────┤             │
+                 1 kOhm      │        66 Cu a side          │   │ preamp +   ├────────┤ sar_control │── data[7:0]
+      VINN ──/\/\──┬── sample_switch ──────┴────────────────┘   │ StrongARM  │ comp_n │ (RTL)       │── valid
+                  1 pF       │             TOPN                 └──▲─────▲───┘        │             │
+                             │ mid tap     bottom plates           │     │ strobe     │             │
+                             │                  │           sample │  kit clock gate ◄─ strobe_en ◄─┤
+                             │             cdac_driver ◄── kit buffers ◄── pa pb na nb, sample ◄────┤
+                             │              │      │                                                │
+      VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                                      clk, rst_n ──►┘
+            200 Ohm   (rhigh)
+
+Ports
+-----
+
+The analog core ``arecto_core``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VSS
+     - supply
+     - comparator, preamplifier and bootstrap, 1.08 to 1.32 V
+   * - VREF
+     - input
+     - reference, 1.0 V, feeds the plate drivers and the divider
+   * - VINP, VINN
+     - input
+     - differential input, common mode VREF/2
+   * - sample
+     - input
+     - high to track, from a kit buffer
+   * - strobe
+     - input
+     - high to evaluate, from the kit clock gate
+   * - pa0..pa7, nb0..nb7
+     - input
+     - half-caps moved by d = 1, pa rests low and nb high
+   * - pb0..pb7, na0..na7
+     - input
+     - half-caps moved by d = 0, pb rests high and na low
+   * - comp_p, comp_n
+     - output
+     - latched decision, comp_p high when TOPP is above TOPN
+
+The controller ``sar_control``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 1.2 MHz conversion clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - comp_p, comp_n
+     - input
+     - decision from the core
+   * - sample, strobe_en
+     - output
+     - sampling phase, and the enable of the kit clock gate that makes the strobe
+   * - pa, pb, na, nb
+     - output
+     - plate controls, 8 bits each, bit k - 1 for step k
+   * - data[7:0]
+     - output
+     - code, valid for the cycle in which valid is high
+   * - valid
+     - output
+     - high for one cycle with each new code
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0
+     - sample rises on the rising edge, the plates return to rest on the falling edge
+   * - 2
+     - sample falls on the rising edge, first strobe in the low half (d1)
+   * - 3 to 10
+     - step k = cycle - 2 moves by d(k) on the rising edge, strobe in the low half
+   * - 11
+     - code on data, valid high for one cycle
+
+The code is 128 d1 + 56 d2 + 32 d3 + 16 d4 + 8 d5 + 8 d6 + 4 d7 + 2 d8 + d9.
+The conversion after a reset is a dummy with valid held low, because its
+steps only bring the top plates to mid-level.
+
+Electrical characteristics
+--------------------------
+
+VDDA is 1.2 V at typ, 1.08 V at slow_cold (ss, -40 C, passives wcs) and
+1.32 V at fast_hot (ff, 85 C, passives bcs), with VREF at 1.0 V. Each figure
+names its view and the run that made it. "Schematic, extracted array" means
+every block on its schematic with the CDAC array simulated from its
+extracted layout. The model runs take their parameters from block runs on
+that same netlist at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 20 20
+
+   * - Parameter
+     - typ
+     - slow_cold
+     - fast_hot
+     - View
+     - Run
+   * - Resolution
+     - 8 bits
+     - 8 bits
+     - 8 bits
+     -
+     -
+   * - Conversion rate
+     - 100 kS/s
+     - 100 kS/s
+     - 100 kS/s
+     - RTL
+     - 12 cycles of 1.2 MHz
+   * - Differential full scale (128 LSB)
+     - +/-0.877 V
+     - +/-0.887 V
+     - +/-0.870 V
+     - schematic, extracted array
+     - converter bench, fitted LSB
+   * - Analog and reference power
+     - 1.53 uW
+     - 0.95 uW
+     - 2.68 uW
+     - schematic, extracted array
+     - converter bench
+   * - Offset, untrimmed, systematic
+     - -0.15 LSB
+     - -0.14 LSB
+     - -0.15 LSB
+     - schematic, extracted array
+     - converter bench, intercept of the fit
+   * - Comparator offset, untrimmed, sigma of 40 mismatch samples
+     - 5.03 mV (0.73 LSB)
+     -
+     -
+     - schematic
+     - offset bench at typ
+   * - Gain error, untrimmed, against the design LSB of 7.15 mV
+     - +4.3 %
+     - +3.2 %
+     - +5.3 %
+     - schematic, extracted array
+     - converter bench, slope of the fit
+   * - DNL, worst
+     - +0.27 LSB
+     - +0.20 LSB
+     - +0.39 LSB
+     - model, nominal
+     - ``make linearity``
+   * - INL, worst, end-point line
+     - -0.22 LSB
+     - +0.20 LSB
+     - +0.25 LSB
+     - model, nominal
+     - ``make linearity``
+   * - SNDR at 49 kHz, -0.5 dBFS, worst of 200 draws
+     - 48.39 dB
+     - 48.68 dB
+     - 48.44 dB
+     - model
+     - ``make datasheet-runs``
+   * - SNDR, median of 200 draws
+     - 48.92 dB
+     - 49.06 dB
+     - 48.95 dB
+     - model
+     - ``make datasheet-runs``
+   * - ENOB, worst of 200 draws
+     - 7.75 bits
+     - 7.79 bits
+     - 7.75 bits
+     - model
+     - ``make datasheet-runs``
+   * - Comparator input noise (estimate from .noise)
+     - 212 uV rms
+     - 172 uV rms
+     - 247 uV rms
+     - schematic
+     - comparator_noise bench
+   * - Common-mode excursion at the comparator, worst of 8 conversions
+     - 8.5 mV
+     - 6.8 mV
+     - 9.7 mV
+     - schematic, extracted array
+     - converter bench
+   * - Settling error at the strobe, worst of 16 steps
+     - 0.0007 LSB
+     - 0.002 LSB
+     - 0.019 LSB
+     - schematic, extracted array
+     - settling bench
+   * - Distance of 8 codes from their best-fit line
+     - 0.58 LSB
+     - 0.40 LSB
+     - 0.31 LSB
+     - schematic, extracted array
+     - converter bench
+   * - Model against transistors, 8 inputs
+     - 1 LSB at 3 inputs
+     - 1 LSB at 5 inputs
+     - 1 LSB at 3 inputs
+     - model and schematic
+     - converter bench
+
+The converter bench figures come from `signoff sim signoff/arecto.toml
+converter` at each corner, the settling figures from the settling bench of
+the second release's CI run, and the offset sigma from `signoff sim
+signoff/arecto.toml offset --corner typ`. ngspice has no periodic noise
+analysis, so the comparator noise is an estimate from ``.noise`` on the
+preamplifier with the latch in reset, and the model's SNDR carries that
+estimate. The model carries the switches' sampling pedestal from the switch
+bench, but not a loss of the held difference in the comparator (about
+3.4 mV at 820 mV, toward zero) that the transistor converter shows before
+its first strobe, so the model's codes lie up to 1 LSB further from
+mid-scale than the transistors' near the ends of the range.
+
+Curves
+------
+
+The transfer and linearity of the nominal model, from a DC ramp of 4096
+inputs at each corner (``make linearity``):
+
+.. image:: transfer.png
+
+.. image:: linearity.png
+
+The spectrum of the draw with the lowest SNDR at typ, and the spread of
+SNDR over the 200 mismatch draws at each corner (``make datasheet-runs``,
+then ``make datasheet-plots``):
+
+.. image:: spectrum.png
+
+.. image:: sndr_spread.png
+
+The drawn CDAC unit array (``make layout-png``):
+
+.. image:: cdac_array_layout.png
+
+Conversion control
+------------------
+
+The controller goes through the stock OpenROAD flow on sg13g2_stdcell at
+1.2 MHz by ``make flow``. It is timed with OpenSTA one Liberty corner at a
+time, with a 5 % derate, on the flow's own parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Route violations
+     - 0
+   * - Setup slack, slow Liberty (1.08 V, 125 C)
+     - 19.66 ns
+   * - Hold slack, slow Liberty
+     - 0.45 ns
+   * - Setup slack, fast Liberty (1.32 V, -40 C)
+     - 20.34 ns
+   * - Hold slack, fast Liberty
+     - 0.19 ns
+   * - Standard cells, without fill
+     - 317
+   * - Cell area
+     - 4870 um2
+
+The flow extracts one nominal set of parasitics, and both corners are timed
+with it. The setup slack is set by the 20.8 ns that the SDC gives each plate
+control to reach the core, not by the logic.

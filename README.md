@@ -9,7 +9,11 @@ synthesisable SystemVerilog controller at 1.2 MHz, 12 cycles a conversion.
 Every decision moves one half-weight down on one side and one up on the
 other, so the comparator's input common mode stays put. It draws about
 1.5 uW from 1.2 V at 100 kS/s. The CDAC unit array is drawn, and every
-converter and block run simulates its extracted netlist.
+converter and block run simulates its extracted netlist. A real-number
+SystemVerilog model of the core, with its parameters taken from block runs at
+each corner, gives the SNDR over 200 mismatch draws, and the controller is
+signed off on sg13g2_stdcell through the stock OpenROAD flow. The datasheet
+is `doc/datasheet.rst`.
 
 ```
              1 kOhm                    TOPP
@@ -29,29 +33,33 @@ converter and block run simulates its extracted netlist.
 
 ## Results
 
-Each figure below comes from the run named beside it, on the schematic of
-every block but the CDAC array, which is simulated from its extracted
-layout wherever it takes part ("schematic, extracted array"). A row of the
-specification is met only at a last line of `SIGNOFF PASS` from
-`signoff run`. This release ends `SIGNOFF OPEN`, because the model and the
-logic flow are not built yet and one project row is out of reach. The final
-CI run of this release repeats every figure.
+Each figure below comes from the run named beside it. "Schematic,
+extracted array" means every block on its schematic with the CDAC array
+simulated from its extracted layout. "Model" means the real-number model
+with parameters from block runs on that netlist at the same corner. A row
+of the specification is met only at a last line of `SIGNOFF PASS` from
+`signoff run`. `signoff/arecto.toml` ends `SIGNOFF OPEN`, because one
+project row (switch_droop) is out of reach after three recorded attempts
+and stays on the pending list. The final CI run of this release repeats
+every figure.
 
 | Row | Limit | Value | Corner | View | Run |
 | --- | --- | --- | --- | --- | --- |
 | function_typical (fit error) | at most 1.5 LSB | 0.58 LSB, codes 8, 42, 76, 111, 144, 179, 213, 247 | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
 | linearity (fit error) | at most 1.5 LSB | 0.58 LSB (slow_cold 0.40, fast_hot 0.31) | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
-| cm_excursion | at most 15 mV | 9.71 mV (typ 8.54, slow_cold 6.77) | fast_hot | schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
+| cm_excursion | at most 15 mV | 9.71 mV (typ 8.54, slow_cold 6.77) | fast_hot | schematic, extracted array | same runs |
 | settling | at most 0.25 LSB | 0.019 LSB (typ 0.0007, slow_cold 0.002) | fast_hot | schematic, extracted array | `signoff sim signoff/arecto.toml settling` at each corner, and `signoff run signoff/cdac_array.toml` |
 | offset (sigma of 40 samples) | at most 8 mV | 5.03 mV | typ | schematic | `signoff sim signoff/arecto.toml offset --corner typ` |
 | power | at most 4 uW | 1.53 uW | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
 | power_stretch | at most 2 uW (stretch) | 1.53 uW | typ | schematic, extracted array | same run |
-| sndr | at least 45 dB | not measured: the model is not built yet | | model | |
-| sndr_stretch | at least 48 dB (stretch) | not measured | | model | |
-| agreement | at most 1 LSB | not measured: the model is not built yet | | model | |
-| logic_bench | 0 failures | 0 of 1301 conversions | | RTL | `make -s logic` (the logic bench) |
+| sndr (worst of 200 draws) | at least 45 dB | 48.39 dB (slow_cold 48.68, fast_hot 48.44) | typ | model | `make datasheet-runs` (`signoff sim signoff/arecto.toml model_sndr` at each corner) |
+| sndr_stretch | at least 48 dB (stretch) | 48.39 dB | typ | model | same runs |
+| agreement | at most 1 LSB | 1 LSB (at 3 of 8 inputs at typ, 5 at slow_cold, 3 at fast_hot) | all three | model and schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
+| logic_bench | 0 failures | 0 of 1301 conversions, around the model | | RTL and model | `make -s logic` (the logic bench) |
 | logic_reset | 0 unknown outputs | 0 | | RTL | `make -s logic` |
-| flow rows | no violation, no negative slack | not measured: the flow is not built yet | | | |
+| flow_routing | 0 violations | 0 | | routed, sg13g2_stdcell | `make flow` |
+| flow_setup_slow, flow_hold_slow | no negative slack | 19.66 ns, 0.45 ns | slow Liberty | routed | `make flow` |
+| flow_setup_fast, flow_hold_fast | no negative slack | 20.34 ns, 0.19 ns | fast Liberty | routed | `make flow` |
 
 The project holds rows of its own beside these. The main ones:
 
@@ -78,6 +86,15 @@ mode and a gain of 1.045. The crossed corners (`make crossed`, in
 `doc/corners.rst`) meet every row but the out-of-reach switch_droop, which
 reads 0.68 LSB at ff, 1.08 V, 85 C.
 
+The model's DNL and INL over a DC ramp of 4096 inputs (`make linearity`,
+model, nominal) are within 0.39 and 0.25 LSB at every corner. Where the
+model's code differs from the transistors', it lies 1 LSB further from
+mid-scale, because the model does not carry a loss of the held difference
+in the comparator before the first strobe (`doc/design_notes.rst`, "Model
+gain against the transistors"). The routed controller has 317 cells and 4870 um2
+of cell area, and its two corners are timed on the flow's one nominal set of
+parasitics.
+
 ## Layout
 
 ![CDAC unit array](doc/cdac_array_layout.png)
@@ -100,11 +117,13 @@ fault that LVS must catch.
 
 You need this machine's `signoff` sign-off command (only a last line of
 `SIGNOFF PASS` is signed off), ngspice 45 with d_cosim, Icarus Verilog 13,
-Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. Then, from a fresh clone:
+Tcl 8.6, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the
+IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots also need gnuplot
+(`apt-get install -y gnuplot-nox`). Then, from a fresh clone:
 
 | What | Command |
 | --- | --- |
-| Run the converter at typical and print its codes | `apt-get install -y make tcl && make converter` |
+| Run the converter at typical and print its codes beside the model's | `apt-get install -y make tcl && make converter` |
 | Run the project's tests | `apt-get install -y make tcl && make test` |
 
 `make signoff` runs the whole sign-off; `bash .ci/run` does what CI does.
@@ -146,14 +165,16 @@ the kit's 1.65 V after a reset in the middle of a conversion.
 
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
-| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs | about 9 min |
+| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs; then the block runs for the model and the model on the same inputs | about 11 min |
+| model_sndr | block runs (settling, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each | about 10 min |
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
 | held_plate | switches and comparator on held plates, brought back to balance through the bottom plates at 17 inputs | about 30 s |
 | switch | bootstrapped switch: Ron, droop at a rail and at mid-level, boost ratio, device stress | about 10 s |
 | comparator_noise | .noise on the preamplifier (an estimate) | about 5 s |
 | caps | capacitances of the extracted array by an AC run (signoff/cdac_array.toml) | a few seconds |
-| logic | Icarus: self-checking bench of the controller, and the reset test | about 10 s, no corners |
+| logic | Icarus: self-checking bench of the controller around the model, and the reset test | about 10 s, no corners |
+| flow | the controller through the stock OpenROAD flow, then OpenSTA at the slow and fast Liberty with a 5 % derate | about 2.5 min, no corners |
 
 The converter bench drives the inputs through 1 kOhm with 1 pF at each pin,
 VREF through 200 Ohm and the clock through 100 Ohm with 1 ns edges. Every
@@ -167,10 +188,16 @@ noise analysis, so the comparator's noise is an estimate from `.noise`.
 | `make signoff` | the whole sign-off of signoff/arecto.toml |
 | `make crossed` | each block's shortest bench at eight crossed corners, written to doc/corners.rst (about 12 min on two cores) |
 | `make converter-mismatch` | the converter on two fixed-seed mismatch samples at typical (about 10 min on three cores) |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, with its timing figures |
+| `make linearity` | a DC ramp through the nominal model at every corner, for DNL and INL (about 5 min on three cores) |
+| `make datasheet-runs` | `make linearity`, then model_sndr at every corner (about 15 min on three cores) |
+| `make datasheet-plots` | the datasheet's plots into doc/ from those runs |
+| `make -j3 budget` | each error term taken out of 20 draws of the model at every corner, into build/budget |
 
 ## Documents
 
-- `doc/error_budget.rst`: the error and power budgets with this release's figures
+- `doc/datasheet.rst`: the datasheet, with its plots
+- `doc/error_budget.rst`: the error and power budgets with the model's and the benches' figures
 - `doc/design_review.rst`: the findings of every review and what covers them
 - `doc/design_notes.rst`: every design failure met, its cause and its fix
 - `doc/corners.rst`: the crossed corners, written by `make crossed`
