@@ -20,7 +20,7 @@ Features
 - redundant weights 128, 64, 28, 16, 8, 4, 4, 2, 1, so an early decision
   that settling or noise turns by up to 8 LSB is corrected by the later steps
 - drawn, common-centroid CDAC unit array of 101.7 x 47.8 um
-- controller signed off on sg13g2_stdcell: 317 cells, 4870 um2
+- controller signed off on sg13g2_stdcell: 323 cells, 4875 um2
 
 Block diagram
 -------------
@@ -300,17 +300,17 @@ time, with a 5 % derate, on the flow's own parasitics.
    * - Route violations
      - 0
    * - Setup slack, slow Liberty (1.08 V, 125 C)
-     - 19.66 ns
+     - 19.69 ns
    * - Hold slack, slow Liberty
-     - 0.45 ns
+     - 0.43 ns
    * - Setup slack, fast Liberty (1.32 V, -40 C)
-     - 20.34 ns
+     - 20.35 ns
    * - Hold slack, fast Liberty
-     - 0.19 ns
+     - 0.18 ns
    * - Standard cells, without fill
-     - 317
+     - 323
    * - Cell area
-     - 4870 um2
+     - 4875 um2
 
 The flow extracts one nominal set of parasitics, and both corners are timed
 with it. The setup slack is set by the 20.8 ns that the SDC gives each plate

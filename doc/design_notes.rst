@@ -399,8 +399,8 @@ bit selected by the cycle, which is the same logic, and its time halved.
 The model's droop rate called a line interpolator three times at every
 strobe, and writing the lines out saved another 0.3 s a draw. The sine
 bench also drives its input on rising edges only. A draw with droop and
-noise still takes about 2 s, so the 200 draws of a corner take about 6.5
-minutes of CPU.
+noise still takes 2.2 to 2.6 s, so the 200 draws of a corner take 7 to 9
+minutes of CPU, the longer with other runs beside it.
 
 Model gain against the transistors
 ----------------------------------
@@ -430,3 +430,15 @@ The comparator's share is not in any block run and is not in the model.
 It is about 1.4 mV at 118 mV and 3.4 mV at 820 mV, always toward zero, so
 mostly a gain, which SNDR does not see. Its cause inside the comparator has
 not been found.
+
+CI over its 30 minutes
+----------------------
+
+The first CI run of the third release on a clean clone passed in 42 minutes
+on 8 cores, with 150.5 minutes of CPU. Its planted faults took 20 minutes,
+because the model fault reruns model_sndr at all three corners, and each of
+those ran its 200 draws in one Icarus process of 7 to 9 minutes while five
+cores stood idle. model_sndr now runs its draws in four Icarus runs side by
+side and joins their codes in draw order. Each draw loads its own file and
+seed after a reset, so the codes of the first eight draws at typical came
+out the same as from the single run.

@@ -16,11 +16,11 @@ block benches show. The model's figure comes from ``make -j3 budget``: 20
 draws of the model at each corner are run once with every term and once
 more with each term taken out, and the term is the root of the difference
 of the two mean squared errors. The errors include the quantization of an
-8-bit sine, about 0.29 LSB, so a term that moves the quantization pattern
-(the static offset, say) reads a few hundredths of an LSB on its own, and a
-term below about 0.05 LSB is within that spread. The model's parameters come
-from block runs on the schematic of every block with the CDAC array
-extracted, at the same corner (`signoff sim signoff/arecto.toml model_sndr`
+8-bit sine, about 0.29 LSB, so a term that only moves the quantization
+pattern shows a few hundredths of an LSB on its own (the static offset
+reads 0.030 to 0.065 LSB), and a term below about 0.05 LSB is within that
+spread. The model's parameters come from block runs on the schematic of
+every block with the CDAC array extracted, at the same corner (`signoff sim signoff/arecto.toml model_sndr`
 at each corner, `make datasheet-runs`). The sndr row itself judges the worst
 of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
 48.44 dB at fast_hot.
@@ -36,12 +36,12 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
      - Rows that hold it
    * - kT/C noise, kT/Ctop on each plate
      - 0.03 LSB
-     - KTC_FIGURES, from the noise term less the comparator's
+     - 0.022 / 0.017 / 0.023 LSB, from the noise term less the comparator's
      - 0.021 LSB from Ctop of 463 fF at 85 C (array run of the model bench)
      - sndr
    * - cap_cmim mismatch, 200 draws
      - 0.12 LSB
-     - MISMATCH_FIGURES (20 draws)
+     - 0.011 / 0.015 / 0.022 LSB (20 draws)
      - step 1 within 63.87 to 64.25 LSB, every other step within 0.13 LSB of
        its weight, over 10 samples of the settling bench at typical; each
        draw of the model takes one copy of the drawn array with its own
@@ -49,24 +49,24 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
      - sndr, linearity, stepK_size_mismatch
    * - comparator noise (estimate from .noise)
      - 0.10 LSB
-     - COMPARATOR_FIGURES
+     - 0.032 / 0.026 / 0.038 LSB
      - 172 to 247 uV, 0.024 to 0.035 LSB, on the preamplifier (bench
        comparator_noise)
      - sndr, comparator_noise
    * - sampling: tracking through Ron
      - 0.17 LSB with the leakage
-     - TRACKING_FIGURES
+     - 0.006 / 0.000 / 0.000 LSB
      - Ron 1.4 to 2.4 kOhm and flat within 11.4 % (switch bench)
      - sndr, linearity, switch_ron_flatness
    * - sampling pedestal of the switches
      - (with the above)
-     - PEDESTAL_FIGURES
+     - 0.034 / 0.034 / 0.000 LSB
      - held levels 1.1 to 2.0 mV below the input at 0.04 V and 2.3 to
        3.2 mV below it at 0.96 V (switch bench), so about 0.13 % of gain
      - sndr, agreement
    * - hold leakage
      - (with the above)
-     - DROOP_FIGURES
+     - 0.000 / 0.000 / 0.000 LSB
      - 0.0015 LSB with the plate at mid-level, 0.73 LSB at fast_hot with the
        plate held at one rail for the whole hold (out of reach, see below)
      - sndr, switch_droop, switch_droop_mid
@@ -78,7 +78,7 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
      - held_plate_bend
    * - settling
      - 0.10 LSB
-     - SETTLING_FIGURES
+     - 0.000 / 0.000 / 0.000 LSB
      - 0.019 LSB worst at the strobe (fast_hot), 0.001 LSB over 10 mismatch
        samples at typical (settling bench)
      - sndr, settling, settling_mismatch
@@ -89,7 +89,7 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
      - sndr, settling, step7_size, step8_size
    * - all terms with quantization
      - 0.38 LSB for 45 dB
-     - ALL_FIGURES (20 draws, mean)
+     - 0.306 / 0.300 / 0.305 LSB (20 draws, mean)
      - the worst of 200 draws is 48.39 dB at typ, 0.33 LSB
      - sndr
    * - loss of the held difference in the comparator
@@ -136,8 +136,8 @@ plates move toward mid-level within the first steps, and the droop there is
 droops 0.73 LSB, because the inner device can't be narrower than 0.5 um
 without losing the Ron row at slow_cold. The model takes its droop rates
 from the switch bench at each corner, and at the -0.5 dBFS test the droop
-term reads DROOP_TEXT, because the plates leave the rails within the first
-steps.
+term reads 0.000 LSB at every corner, because the plates leave the rails
+within the first steps.
 
 Power
 -----

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] spectrum.tcl]
 
 namespace eval model {
     variable draws 200
+    variable slices 4
     variable samples 4096
     variable cycles 2007
     variable array_seed 1
@@ -49,6 +50,52 @@ proc model::simulate {image arguments} {
     if {[catch {close $channel} message] || $fatal} {
         error "[file tail $image] failed"
     }
+}
+
+# Run the draws in slices side by side, then join their codes in draw order
+# Each draw loads its own file and seed after a reset, so the slicing leaves
+# every draw's codes as they are. It shortens the wall time of a corner, and
+# of the fault run that repeats all three.
+proc model::simulate_slices {image folder directory codes} {
+    variable draws
+    variable slices
+    variable samples
+    variable cycles
+    set size [expr {($draws + $slices - 1) / $slices}]
+    set script "status=0\n"
+    set parts {}
+    for {set first 1} {$first <= $draws} {incr first $size} {
+        set count [expr {min($size, $draws - $first + 1)}]
+        set part [file join $folder codes_$first.txt]
+        set log [file join $folder sndr_$first.log]
+        file delete $part
+        lappend parts $part $log
+        append script "vvp -n '$image' +parameters='$directory' +first=$first +draws=$count +samples=$samples +cycles=$cycles +codes='$part' > '$log' 2>&1 &\n"
+        append script "pids=\"\$pids \$!\"\n"
+    }
+    append script "for pid in \$pids; do wait \$pid || status=1; done\nexit \$status\n"
+    puts stderr "model: running $draws draws of [file tail $image] in [expr {[llength $parts] / 2}] slices"
+    set failed [catch {exec sh -c $script} message]
+
+    # Check every slice's log, then join the codes
+    foreach {part log} $parts {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -nocase -line {^.*(fatal|error).*$} $text line]} {
+            error "[file tail $image] failed in [file tail $log]: $line"
+        }
+    }
+    if {$failed} {
+        error "[file tail $image] failed: $message"
+    }
+    set handle [open $codes w]
+    foreach {part log} $parts {
+        set channel [open $part r]
+        puts -nonewline $handle [read $channel]
+        close $channel
+    }
+    close $handle
 }
 
 # Set the fixed parameters of every model run
@@ -132,9 +179,8 @@ proc model::sndr {} {
     lassign [environment] folder header netlist temperature
     lassign [draw_files $folder $header $netlist $temperature] directory noise offsets
     set codes [file join $folder codes.txt]
-    file delete $codes
     set image [compile $folder sndr_tb]
-    simulate $image [list +parameters=$directory +draws=$draws +samples=$samples +cycles=$cycles +codes=$codes]
+    simulate_slices $image $folder $directory $codes
 
     set found [spectrum::read_codes $codes]
     if {[dict size $found] != $draws} {

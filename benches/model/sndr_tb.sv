@@ -20,6 +20,7 @@ module sndr_tb;
   string parameters;
   string codes_path;
   int    draws;
+  int    first = 1;
   int    samples = 4096;
   int    sine_cycles = 2007;
   int    codes_file;
@@ -80,6 +81,9 @@ module sndr_tb;
       $fatal(1, "sndr_tb: no +parameters=DIR");
     if (!$value$plusargs("draws=%d", draws) || draws < 1)
       $fatal(1, "sndr_tb: no +draws=N");
+    void'($value$plusargs("first=%d", first));
+    if (first < 1)
+      $fatal(1, "sndr_tb: +first=%0d is not a draw", first);
     if (!$value$plusargs("codes=%s", codes_path))
       $fatal(1, "sndr_tb: no +codes=FILE");
     void'($value$plusargs("samples=%d", samples));
@@ -94,8 +98,8 @@ module sndr_tb;
     turn_cos = $cos(TWO_PI * sine_cycles / (CYCLES * samples));
     turn_sin = $sin(TWO_PI * sine_cycles / (CYCLES * samples));
 
-    for (draw = 1; draw <= draws; draw++) begin
-      $display("sndr_tb: draw %0d of %0d", draw, draws);
+    for (draw = first; draw < first + draws; draw++) begin
+      $display("sndr_tb: draw %0d of %0d to %0d", draw, first, first + draws - 1);
       $fflush();
 
       // Load the draw

@@ -58,8 +58,8 @@ every figure.
 | logic_bench | 0 failures | 0 of 1301 conversions, around the model | | RTL and model | `make -s logic` (the logic bench) |
 | logic_reset | 0 unknown outputs | 0 | | RTL | `make -s logic` |
 | flow_routing | 0 violations | 0 | | routed, sg13g2_stdcell | `make flow` |
-| flow_setup_slow, flow_hold_slow | no negative slack | 19.66 ns, 0.45 ns | slow Liberty | routed | `make flow` |
-| flow_setup_fast, flow_hold_fast | no negative slack | 20.34 ns, 0.19 ns | fast Liberty | routed | `make flow` |
+| flow_setup_slow, flow_hold_slow | no negative slack | 19.69 ns, 0.43 ns | slow Liberty | routed | `make flow` |
+| flow_setup_fast, flow_hold_fast | no negative slack | 20.35 ns, 0.18 ns | fast Liberty | routed | `make flow` |
 
 The project holds rows of its own beside these. The main ones:
 
@@ -91,7 +91,7 @@ model, nominal) are within 0.39 and 0.25 LSB at every corner. Where the
 model's code differs from the transistors', it lies 1 LSB further from
 mid-scale, because the model does not carry a loss of the held difference
 in the comparator before the first strobe (`doc/design_notes.rst`, "Model
-gain against the transistors"). The routed controller has 317 cells and 4870 um2
+gain against the transistors"). The routed controller has 323 cells and 4875 um2
 of cell area, and its two corners are timed on the flow's one nominal set of
 parasitics.
 
@@ -166,7 +166,7 @@ the kit's 1.65 V after a reset in the middle of a conversion.
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
 | converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs; then the block runs for the model and the model on the same inputs | about 11 min |
-| model_sndr | block runs (settling, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each | about 10 min |
+| model_sndr | block runs (settling, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each, in four Icarus runs side by side | about 6 min, and 9 to 11 min of CPU |
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
 | held_plate | switches and comparator on held plates, brought back to balance through the bottom plates at 17 inputs | about 30 s |
