@@ -40,13 +40,7 @@ proc sine_codes {amplitude {harmonic 0.0} {quantize 1}} {
     return $codes
 }
 
-proc write_file {name text} {
-    set path [file join $::scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
 # FFT
 test fft-cosine {a cosine of amplitude 3 gives 3 N/2 in its bin, real} -body {

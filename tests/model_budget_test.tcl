@@ -8,14 +8,7 @@ source [file join $here .. scripts model_budget.tcl]
 set scratch [file join $here .. build tests model_budget]
 file mkdir $scratch
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
 test error-known {a sine of 100 LSB at an SNDR that leaves 0.5 LSB rms reads 0.5 LSB} -body {
     set sndr [expr {20 * log10(100 / sqrt(2.0) / 0.5)}]

@@ -9,14 +9,7 @@ source [file join $here .. scripts converter_bench.tcl]
 set scratch [file join $here .. build tests model_params]
 file mkdir $scratch
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
 proc near {a b {tolerance 1e-12}} {
     expr {abs($a - $b) <= $tolerance}

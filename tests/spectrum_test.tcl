@@ -19,14 +19,7 @@ proc sine_codes {amplitude {harmonic 0} {quantize 1}} {
     return $codes
 }
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
 # SNDR
 test sndr-ideal {an ideal 8-bit quantizer at -0.5 dBFS gives about 49.4 dB} -body {
