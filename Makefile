@@ -79,7 +79,8 @@ linearity: build
 datasheet-runs: linearity
 	signoff sim $(CONFIG) model_sndr --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/sndr
 
-# Take the model's error terms one at a time out of 20 draws at every corner (make -j3 budget)
+# Take the model's error terms one at a time out of 20 draws at every corner
+# Run it as make -j3 budget, after make datasheet-runs, whose draws it reads.
 BUDGET := build/budget/typ.txt build/budget/slow_cold.txt build/budget/fast_hot.txt
 budget: $(BUDGET)
 	@for file in $(BUDGET); do echo "$$file:"; cat $$file; done

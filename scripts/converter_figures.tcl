@@ -105,16 +105,3 @@ proc converter::report {result expected} {
         puts [format "peak_vgd_v = %.4f" $drain]
     }
 }
-
-# Run on the bench's record
-if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            puts stderr "converter: $name is not set"
-            exit 1
-        }
-    }
-    set record [file join $env(SIGNOFF_DIR) converter.dat]
-    puts stderr "converter: reading $record"
-    converter::report [converter::figures $record $env(SIGNOFF_VDD)] 8
-}
