@@ -442,3 +442,12 @@ cores stood idle. model_sndr now runs its draws in four Icarus runs side by
 side and joins their codes in draw order. Each draw loads its own file and
 seed after a reset, so the codes of the first eight draws at typical came
 out the same as from the single run.
+
+Derates in one OpenSTA command
+------------------------------
+
+The flow script's first timing run set ``set_timing_derate -early 0.95 -late
+1.05`` in one command, and OpenSTA 3.1.0 stopped with "only one of -early and
+-late can be specified". The script now sets the early and the late derate in
+two commands, and the figures parser fails on any timing report that it
+can't read.

@@ -184,30 +184,6 @@ proc datasheet::dbfs {amplitudes} {
     }
 }
 
-# Work out SNDR in dB from the amplitudes, the tone in one bin and DC left out
-proc datasheet::tone_sndr {amplitudes tone} {
-    set last [expr {[llength $amplitudes] - 1}]
-    if {$tone < 1 || $tone >= $last} {
-        error "tone bin $tone lies outside 1 to [expr {$last - 1}]"
-    }
-    set signal [expr {[lindex $amplitudes $tone] ** 2 / 2.0}]
-    set rest 0.0
-    for {set bin 1} {$bin <= $last} {incr bin} {
-        if {$bin == $tone} { continue }
-        set power [expr {[lindex $amplitudes $bin] ** 2}]
-        # Halve the power of every bin but Nyquist, whose amplitude is its RMS
-        if {$bin != $last} { set power [expr {$power / 2.0}] }
-        set rest [expr {$rest + $power}]
-    }
-    if {$signal <= 0} {
-        error "no signal in bin $tone"
-    }
-    if {$rest <= 0} {
-        return 300.0
-    }
-    return [expr {10 * log10($signal / $rest)}]
-}
-
 # Count values in bins of a given width, every bin from the lowest to the highest
 # A small margin keeps a value on an edge, such as 49.1 in bins of 0.1, in the
 # bin that starts there, which plain division would miss by rounding.
@@ -266,20 +242,6 @@ proc datasheet::lowest {values} {
     return [list $draw $found]
 }
 
-# Return the entry of largest magnitude, with its sign
-proc datasheet::largest {values} {
-    if {[llength $values] == 0} {
-        error "no values to pick from"
-    }
-    set found [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($found)} {
-            set found $value
-        }
-    }
-    return $found
-}
-
 # Convert SNDR in dB to effective bits
 proc datasheet::enob {sndr} {
     expr {($sndr - 1.76) / 6.02}
@@ -300,8 +262,8 @@ proc datasheet::corner_figures {root corner} {
         sndr $sndr noise_uv [dict get $log noise_uv] rows $rows \
         worst $worst worst_draw $draw median [median $sndr] \
         best [tcl::mathfunc::max {*}$sndr] \
-        dnl [largest [lmap row $rows {lindex $row 1}]] \
-        inl [largest [lmap row $rows {lindex $row 2}]]]
+        dnl [spectrum::worst [lmap row $rows {lindex $row 1}]] \
+        inl [spectrum::worst [lmap row $rows {lindex $row 2}]]]
 }
 
 # Find gnuplot and the best PNG terminal it has
@@ -555,7 +517,7 @@ proc datasheet::main {root out} {
     set amplitudes [amplitudes [dict get $found $draw]]
 
     # Check the codes against the logged SNDR, so a draw cannot be misnumbered
-    set own [tone_sndr $amplitudes $cycles]
+    set own [spectrum::sndr [dict get $found $draw] $cycles]
     if {abs($own - [dict get $typ worst]) > 0.01} {
         error [format "draw %d at typ gives SNDR %.3f dB from its codes and %.3f dB in the log" $draw $own [dict get $typ worst]]
     }

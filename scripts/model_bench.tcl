@@ -156,18 +156,21 @@ proc model::convert {folder parameters inputs} {
     file delete $codes
     set image [compile $folder dc_tb]
     simulate $image [list +parameters=$parameters +inputs=$list +codes=$codes]
-    set pairs [spectrum::read_ramp $codes]
-    if {[llength $pairs] != [llength $inputs]} {
-        error "the model gave [llength $pairs] codes for [llength $inputs] inputs"
-    }
+
+    # Read the codes in input order
     set handle [open $codes r]
     set found {}
     while {[gets $handle line] >= 0} {
-        if {[llength $line] == 2} {
-            lappend found [lindex $line 1]
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
+            close $handle
+            error "$codes holds a line that is no 'input code' pair: $line"
         }
+        lappend found [lindex $line 1]
     }
     close $handle
+    if {[llength $found] != [llength $inputs]} {
+        error "the model gave [llength $found] codes for [llength $inputs] inputs"
+    }
     return $found
 }
 

@@ -28,17 +28,7 @@ proc tone {count bin amplitude {phase 0.0} {offset 0.0}} {
     return $values
 }
 
-# Make 4096 codes of the 2007-cycle sine, quantized or not, with a harmonic
-proc sine_codes {amplitude {harmonic 0.0} {quantize 1}} {
-    set codes {}
-    set pi [expr {acos(-1)}]
-    for {set index 0} {$index < 4096} {incr index} {
-        set phase [expr {2 * $pi * 2007 * $index / 4096.0}]
-        set value [expr {127.5 + $amplitude * sin($phase) + $harmonic * sin(2 * $phase)}]
-        lappend codes [expr {$quantize ? int(floor($value + 0.5)) : $value}]
-    }
-    return $codes
-}
+source [file join [file dirname [file normalize [info script]]] sine_codes.tcl]
 
 source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
@@ -107,29 +97,6 @@ test dbfs-quantized {a quantized sine at -0.5 dBFS reads within 0.05 dB of it} -
     expr {abs($level + 0.5) < 0.05}
 } -result 1
 
-# SNDR from the spectrum
-test sndr-harmonic {a harmonic 40 dB down reads 40.00 dB} -body {
-    format %.2f [datasheet::tone_sndr [datasheet::amplitudes [sine_codes 100.0 1.0 0]] 2007]
-} -result 40.00
-
-test sndr-harmonic-doubled {a harmonic twice as large reads 6 dB lower} -body {
-    format %.2f [datasheet::tone_sndr [datasheet::amplitudes [sine_codes 100.0 2.0 0]] 2007]
-} -result 33.98
-
-test sndr-nyquist {a Nyquist tone counts at its full power} -body {
-    set values [lmap a [tone 64 5 1.0] b [tone 64 32 0.1] {expr {$a + $b}}]
-    format %.2f [datasheet::tone_sndr [datasheet::amplitudes $values] 5]
-} -result 16.99
-
-test sndr-ideal {an ideal 8-bit quantizer at -0.5 dBFS gives about 49.4 dB} -body {
-    set value [datasheet::tone_sndr [datasheet::amplitudes [sine_codes [expr {128 * pow(10, -0.5 / 20)}]]] 2007]
-    expr {abs($value - 49.4) < 0.4}
-} -result 1
-
-test sndr-bin {a tone bin outside the spectrum fails} -body {
-    datasheet::tone_sndr {0 1 0 0} 3
-} -returnCodes error -match glob -result {tone bin 3 lies outside*}
-
 # histogram
 test histogram-bins {values fall in bins of 0.1 dB, edge values 48.9 and 49.1 in the bin above} -body {
     lmap pair [datasheet::histogram {49.05 49.14 48.62 48.9 49.1 49.15} 0.1] {
@@ -147,7 +114,7 @@ test histogram-empty {no values fail} -body {
     datasheet::histogram {} 0.1
 } -returnCodes error -result {no values to count}
 
-# median, lowest and largest
+# median and lowest
 test median-odd {the middle value, in both orders} -body {
     list [datasheet::median {49.3 47.1 48.2}] [datasheet::median {48.2 47.1 49.3}]
 } -result {48.2 48.2}
@@ -159,10 +126,6 @@ test median-even {the mean of the middle two, in both orders} -body {
 test lowest-order {the lowest SNDR and its draw, first or last} -body {
     list [datasheet::lowest {47.1 49.2 48.5}] [datasheet::lowest {48.5 49.2 47.1}]
 } -result {{1 47.1} {3 47.1}}
-
-test largest-sign {the largest magnitude keeps its sign, in both orders} -body {
-    list [datasheet::largest {0.2 -0.7 0.5}] [datasheet::largest {0.5 -0.7 0.2}] [datasheet::largest {-0.2 0.7}]
-} -result {-0.7 -0.7 0.7}
 
 test enob-value {49.92 dB is 8 bits} -body {
     format %.2f [datasheet::enob 49.92]

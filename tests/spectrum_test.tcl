@@ -7,17 +7,7 @@ source [file join [file dirname [info script]] .. scripts spectrum.tcl]
 set scratch [file join [file dirname [info script]] .. build tests spectrum]
 file mkdir $scratch
 
-# Make 4096 codes of a sine, with a harmonic and a quantizer of choice
-proc sine_codes {amplitude {harmonic 0} {quantize 1}} {
-    set codes {}
-    set pi [expr {acos(-1)}]
-    for {set index 0} {$index < 4096} {incr index} {
-        set phase [expr {2 * $pi * 2007 * $index / 4096.0}]
-        set value [expr {127.5 + $amplitude * sin($phase) + $harmonic * sin(2 * $phase)}]
-        lappend codes [expr {$quantize ? int(floor($value + 0.5)) : $value}]
-    }
-    return $codes
-}
+source [file join [file dirname [file normalize [info script]]] sine_codes.tcl]
 
 source [file join [file dirname [file normalize [info script]]] scratch_file.tcl]
 
