@@ -17,7 +17,8 @@ VINN inn 0 DC 0.5
 * strobe and sample held low, latch in reset, its output loaded by a kit buffer
 VSTB strobe 0 0
 VSMP sample 0 0
-XDUT inp inn strobe sample comp_p comp_n vdda 0 comparator
+VSLP sleep 0 0
+XDUT inp inn strobe sample sleep comp_p comp_n vdda 0 comparator
 XBUFP outp comp_p vdda 0 sg13g2_buf_1
 XBUFN outn comp_n vdda 0 sg13g2_buf_1
 .nodeset v(comp_p)=0 v(comp_n)={vdd}

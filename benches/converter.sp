@@ -112,7 +112,8 @@ XICLK clk_n clk VDD 0 sg13g2_inv_1
 XCG strobe clk_n strobe_en_a VDD 0 sg13g2_lgcp_1
 
 * core, decisions back to the controller through kit buffers
-XDUT VDDA 0 VREF VINP VINN sample strobe
+XTLO sleep VDD 0 sg13g2_tielo
+XDUT VDDA 0 VREF VINP VINN sample strobe sleep
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 na0 na1 na2 na3 na4 na5 na6 na7
 + comp_p comp_n arecto_core

@@ -145,7 +145,7 @@ RBN driven bottomn 2k
 * comparator held in reset, outputs loaded by kit buffers
 XTLO strobe_low VDD 0 sg13g2_tielo
 XBSTB strobe strobe_low VDD 0 sg13g2_buf_2
-XDUT topp topn strobe sample comp_p comp_n VDDA 0 comparator
+XDUT topp topn strobe sample strobe_low comp_p comp_n VDDA 0 comparator
 XLP comp_p_load comp_p VDD 0 sg13g2_buf_1
 XLN comp_n_load comp_n VDD 0 sg13g2_buf_1
 .nodeset v(comp_p)=0 v(comp_n)={vdd}

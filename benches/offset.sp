@@ -69,7 +69,7 @@ XCWN inn 0 cparasitic c=15f
 
 * comparator and its loads, sample held low
 XTLS sample_low vdd 0 sg13g2_tielo
-XDUT inp inn strobe sample_low comp_p comp_n vdda 0 comparator
+XDUT inp inn strobe sample_low sample_low comp_p comp_n vdda 0 comparator
 XBUFP outp comp_p vdd 0 sg13g2_buf_1
 XBUFN outn comp_n vdd 0 sg13g2_buf_1
 XCWOP outp 0 cparasitic c=2f

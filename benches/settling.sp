@@ -113,7 +113,7 @@ Vna7 sna7 0 pwl(0 0 {td8} 0 {td8+1n} {vdd})
 XBna7 na7 sna7 VDD 0 sg13g2_buf_2
 
 * core, decisions loaded by kit buffers
-XDUT VDDA 0 VREF VINP VINN sample strobe
+XDUT VDDA 0 VREF VINP VINN sample strobe strobe_low
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 na0 na1 na2 na3 na4 na5 na6 na7
 + comp_p comp_n arecto_core

@@ -30,7 +30,8 @@ VSS VSS 0 0
 * back within 0.3 mV by the first strobe).
 VREFS vrefs 0 {vref}
 RREF vrefs VREF 200
-XDIV VREF VR3 VR2 VR1 VSS ref_divider
+XTLO sleep VDD 0 sg13g2_tielo
+XDIV VREF VR3 VR2 VR1 sleep VSS ref_divider
 XCWR2 VR2 VSS cparasitic c=5f
 
 * input through 1 kOhm, 1 pF at the pin

@@ -1,6 +1,6 @@
 * Arecto analog core
 
-.subckt arecto_core VDDA VSS VREF VINP VINN sample strobe
+.subckt arecto_core VDDA VSS VREF VINP VINN sample strobe sleep
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 na0 na1 na2 na3 na4 na5 na6 na7
 + comp_p comp_n
@@ -23,10 +23,10 @@ XDRV pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
 + VREF VR3 VR1 VDDA VSS cdac_driver
 
 * comparator on the top plates
-XCMP TOPP TOPN strobe sample comp_p comp_n VDDA VSS comparator
+XCMP TOPP TOPN strobe sample sleep comp_p comp_n VDDA VSS comparator
 
 * fractional references
-XDIV VREF VR3 VR2 VR1 VSS ref_divider
+XDIV VREF VR3 VR2 VR1 sleep VSS ref_divider
 
 * top-plate runs from the array to switch and comparator, about 60 um each
 XCWTP TOPP VSS cparasitic c=5f

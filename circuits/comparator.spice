@@ -1,6 +1,6 @@
 * Comparator
 
-.subckt comparator INP INN STROBE SAMPLE COMP_P COMP_N VDDA VSS
+.subckt comparator INP INN STROBE SAMPLE SLEEP COMP_P COMP_N VDDA VSS
 
 * preamplifier bias, 0.22 uA at typical through 4.3 MOhm
 * A resistor from VDDA sets the current, so there is no second operating point to start from.

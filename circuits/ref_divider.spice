@@ -4,7 +4,7 @@
 * the step 7 and step 8 drivers, and the mid tap holds the middle node of
 * each sampling switch during conversion. Each segment is two rhigh bars in
 * series so the drawn array can fold them.
-.subckt ref_divider VREF VR3 VR2 VR1 VSS
+.subckt ref_divider VREF VR3 VR2 VR1 SLEEP VSS
 
 * upper segment, VREF to 3/4 tap
 * 2 x 85 um of 0.5 um rhigh, about 255 kOhm each, 0.51 MOhm a segment so the string is 2 MOhm
