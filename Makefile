@@ -73,7 +73,7 @@ crossed: build
 # Run a DC ramp through the nominal model at every corner, for DNL and INL
 CORNERS := typ,slow_cold,fast_hot
 linearity: build
-	signoff sim corners/linearity.toml model_ramp --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/ramp
+	signoff sim $(CONFIG) model_ramp --corner $(CORNERS) --samples 0 -j 3 --out build/datasheet/ramp
 
 # Run the model's SNDR draws and its DC ramp at every corner, for the datasheet
 datasheet-runs: linearity

@@ -31,10 +31,15 @@ VDDA VDDA 0 {vdd}
 VREFS vrefs 0 {vref}
 RREF vrefs VREF 200
 
-* inputs at mid-scale through 1 kOhm, 1 pF at each pin
-VINS vins 0 {vref/2}
-RINP vins VINP 1k
-RINN vins VINN 1k
+* inputs through 1 kOhm, 1 pF at each pin
+* The settling rows sample mid-scale (span 0) and step away from balance. The
+* model's block run samples +span for the d = 1 steps and -span for the d = 0
+* steps, so each step moves toward balance as in a conversion.
+.param span=0
+VINPS vinps 0 pwl(0 {vref/2+span/2} {ts2} {vref/2+span/2} {ts2+1n} {vref/2-span/2})
+VINNS vinns 0 pwl(0 {vref/2-span/2} {ts2} {vref/2-span/2} {ts2+1n} {vref/2+span/2})
+RINP vinps VINP 1k
+RINN vinns VINN 1k
 CINP VINP 0 1p
 CINN VINN 0 1p
 

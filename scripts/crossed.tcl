@@ -15,6 +15,9 @@ namespace eval crossed {
         {settling {cdac_array, cdac_driver, ref_divider}}
         {held_plate {comparator, sample_switch}}
     }
+
+    # The whole converter runs only at the two crossed extremes
+    variable converter_crossings {slow_hot fast_cold}
 }
 
 # Read a configuration and the files it includes, in order
@@ -95,7 +98,7 @@ proc crossed::verdicts {text bench corner} {
 # Read the figures a finished run left in its folder
 proc crossed::run_figures {folder bench corner} {
     set found [dict create]
-    foreach name {run.log post.log} {
+    foreach name {run.log post.log command.log} {
         set path [file join $folder spec $bench $corner $name]
         if {[file readable $path]} {
             set handle [open $path r]
@@ -172,6 +175,12 @@ proc crossed::run_all {crossings} {
     variable finished 0
     array set running {}
     set queue {}
+    variable converter_crossings
+    foreach crossing $crossings {
+        if {[dict get $crossing name] in $converter_crossings} {
+            lappend queue [list [dict get $crossing name] converter]
+        }
+    }
     foreach crossing $crossings {
         foreach entry $benches {
             lappend queue [list [dict get $crossing name] [lindex $entry 0]]
@@ -204,16 +213,39 @@ proc crossed::passives {crossing} {
     return "res $res, cap $cap"
 }
 
-# Write the document
+# Shorten a row verdict to its worst value and whether the row is met
+# signoff prints the worst value first, before the limits in parentheses.
+proc crossed::verdict_cell {verdict} {
+    lassign $verdict status detail
+    if {![regexp {^(\S+(?: [A-Za-z%]+)?) \(} $detail -> value]} {
+        return $status
+    }
+    if {[string match met* $status]} {
+        return "$value, met"
+    }
+    if {[string match missed* $status]} {
+        return "$value, missed"
+    }
+    return "$value, $status"
+}
+
+# Write the document: a row a judged figure, a column a crossing
 proc crossed::write {crossings rows} {
     variable document
-    variable benches
     variable results
     variable config
-    set figure_rows [dict create]
+    set names {}
+    foreach crossing $crossings {
+        dict for {bench result} [dict get $results [dict get $crossing name]] {
+            foreach row [dict keys [dict get $result rows]] {
+                if {$row ni $names} { lappend names $row }
+            }
+        }
+    }
+    set about [dict create]
     foreach row $rows {
-        if {[dict exists $row figure] && [dict exists $row name]} {
-            dict lappend figure_rows [dict get $row figure] [dict get $row name]
+        if {[dict exists $row name] && [dict exists $row figure]} {
+            dict set about [dict get $row name] [dict get $row figure]
         }
     }
 
@@ -225,15 +257,16 @@ proc crossed::write {crossings rows} {
     lappend lines "==============="
     lappend lines ""
     lappend lines "The rows of the specification are held at three locked corners (typ," \
-        "slow_cold and fast_hot). This page records the shortest bench of each block, run" \
-        "once at every crossing of process, supply, temperature and passives that the" \
-        "specification's ranges allow. Every figure a bench printed is listed against the" \
-        "row that judges it. A row that is not met reads missed, and a run that could not" \
-        "run gives its reason. Each run is one nominal run (--samples 0), so the mismatch" \
-        "rows are left out. The CDAC array is simulated from its extracted layout, and" \
-        "every other block from its schematic."
+        "slow_cold and fast_hot). This page records each block's shortest bench at every" \
+        "crossing of process, supply, temperature and passives that the specification's" \
+        "ranges allow, and the whole converter at the two crossed extremes. Each cell" \
+        "gives the worst value that signoff printed for the row and whether the row is" \
+        "met there. An empty cell is a bench not run at that crossing. Each run is one" \
+        "nominal run (--samples 0), so the mismatch rows are left out. The CDAC array is" \
+        "simulated from its extracted layout, and every other block from its schematic."
     lappend lines ""
-    lappend lines "You regenerate the page with make crossed, which runs two simulations at a time."
+    lappend lines "You regenerate the page with make crossed. Each run is" \
+        "``signoff sim $config BENCH --corner CROSSING -j 1 --samples 0``."
     lappend lines ""
     lappend lines "Crossings"
     lappend lines "---------"
@@ -246,84 +279,40 @@ proc crossed::write {crossings rows} {
     }
     lappend lines ""
 
-    lappend lines "Summary"
+    lappend lines "Results"
     lappend lines "-------"
     lappend lines ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
-    lappend lines "   * - Crossing"
-    foreach entry $benches {
-        lappend lines "     - [lindex $entry 0]"
-    }
+    lappend lines "   * - Row (figure)"
     foreach crossing $crossings {
-        set corner [dict get $crossing name]
-        lappend lines "   * - $corner"
-        foreach entry $benches {
-            set bench [lindex $entry 0]
-            set result [dict get $results $corner $bench]
-            if {[dict get $result fault] ne ""} {
-                lappend lines "     - could not run"
-                continue
+        lappend lines "     - [dict get $crossing name]"
+    }
+    foreach name $names {
+        set figure [expr {[dict exists $about $name] ? " ([dict get $about $name])" : ""}]
+        lappend lines "   * - [cell $name$figure]"
+        foreach crossing $crossings {
+            set text ""
+            dict for {bench result} [dict get $results [dict get $crossing name]] {
+                if {[dict exists $result rows $name]} {
+                    set text [verdict_cell [dict get $result rows $name]]
+                }
             }
-            set missed {}
-            dict for {row verdict} [dict get $result rows] {
-                if {![string match met* [lindex $verdict 0]]} { lappend missed $row }
-            }
-            if {[llength $missed] > 0} {
-                lappend lines "     - missed: [join $missed {, }]"
-            } elseif {[dict size [dict get $result rows]] > 0} {
-                lappend lines "     - rows met"
-            } else {
-                lappend lines "     - ran, no row"
-            }
+            lappend lines "     - [cell $text]"
         }
     }
     lappend lines ""
 
+    set faults {}
     foreach crossing $crossings {
         set corner [dict get $crossing name]
-        set title "$corner ([dict get $crossing process], [dict get $crossing vdd] V, [dict get $crossing temp] C, passives [passives $crossing])"
-        lappend lines $title [string repeat - [string length $title]] ""
-        foreach entry $benches {
-            lassign $entry bench blocks
-            set result [dict get $results $corner $bench]
-            lappend lines "$bench ($blocks)" [string repeat ~ [string length "$bench ($blocks)"]] ""
-            lappend lines "::" "" "   [join [dict get $result command] { }]" ""
+        dict for {bench result} [dict get $results $corner] {
             if {[dict get $result fault] ne ""} {
-                lappend lines "The run could not run: [dict get $result fault]" ""
+                lappend faults "- $bench at $corner could not run: [cell [dict get $result fault]]"
             }
-            set values [dict get $result values]
-            if {[dict size $values] == 0} { continue }
-            lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 20 50 15 15" ""
-            lappend lines "   * - Figure" "     - Values" "     - Row" "     - Verdict"
-            set judged {}
-            dict for {figure numbers} $values {
-                set names {}
-                set words {}
-                set key "$bench.$figure"
-                if {[dict exists $figure_rows $key]} {
-                    foreach row [dict get $figure_rows $key] {
-                        if {[dict exists $result rows $row]} {
-                            lassign [dict get $result rows $row] status detail
-                            lappend names $row
-                            lappend words "$status: $detail"
-                            lappend judged $row
-                        }
-                    }
-                }
-                if {[llength $names] == 0} {
-                    set names [list "no row"]
-                    set words [list "not judged"]
-                }
-                lappend lines "   * - [cell $figure]" "     - [cell [join $numbers {, }]]" \
-                    "     - [cell [join $names {, }]]" "     - [cell [join $words {; }]]"
-            }
-            dict for {row verdict} [dict get $result rows] {
-                if {$row in $judged} { continue }
-                lassign $verdict status detail
-                lappend lines "   * - (none)" "     - (none)" "     - [cell $row]" "     - [cell "$status: $detail"]"
-            }
-            lappend lines ""
         }
+    }
+    if {[llength $faults] > 0} {
+        lappend lines "Runs that could not run" "-----------------------" "" {*}$faults ""
     }
 
     set handle [open $document w]

@@ -8,17 +8,25 @@ namespace eval params {
     variable ron_levels {0.04 0.25 0.5 0.75 0.96}
     variable offset_samples 3
     variable frequency 1e6
+    variable path_span 0.85
+    variable path_centre 0.5
 }
 
 # Read the step sizes and strobe residues of the settling bench, in volts
 # The bench moves pa and nb first (d = 1, the difference falls), then pb and na
 # (d = 0, it rises). A residue is the difference at the strobe less its settled
 # value. A step that moves the wrong way is kept with its sign for the model.
-proc params::settling {log} {
+# Given held levels (up, down), step 1 starts from them instead of the bench's
+# base, which it reads after the comparator has taken its share of the charge.
+proc params::settling {log {held {}}} {
     set values [measure::read_values $log]
     set found [dict create]
     foreach direction {up down} decision {1 0} sign {-1 1} {
-        set previous [measure::pick $values base_$direction]
+        if {[dict exists $held $direction]} {
+            set previous [dict get $held $direction]
+        } else {
+            set previous [measure::pick $values base_$direction]
+        }
         for {set step 1} {$step <= 8} {incr step} {
             lassign [measure::pick $values [list strobe_$direction$step final_$direction$step]] strobe final
             dict set found step${step}_d${decision}_v [expr {$sign * ($final - $previous)}]
@@ -173,13 +181,54 @@ proc params::write {path values} {
     close $handle
 }
 
-# Run the nominal blocks: settling, switch, comparator noise and offset
+# Interpolate the sampling pedestal at an input level, as the model does
+# Piecewise linear through the switch bench's levels 0.04, 0.5 and 0.96 V, flat beyond.
+proc params::pedestal {values level} {
+    set points [list 0.04 [dict get $values pedestal_low_v] 0.5 [dict get $values pedestal_mid_v] \
+        0.96 [dict get $values pedestal_high_v]]
+    if {$level <= 0.04} { return [lindex $points 1] }
+    if {$level >= 0.96} { return [lindex $points 5] }
+    foreach {x0 y0 x1 y1} [list {*}[lrange $points 0 3] {*}[lrange $points 2 5]] {
+        if {$level <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($level - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# Give the differential levels that the model holds after sampling +span and -span
+# The comparator's input capacitance takes part of the held difference once its
+# equalizer opens, and gives it back at balance, so the model starts each path
+# from what the switches held.
+proc params::held_levels {values span centre} {
+    set high [expr {$centre + $span / 2.0}]
+    set low [expr {$centre - $span / 2.0}]
+    set up [expr {$span + [pedestal $values $high] - [pedestal $values $low]}]
+    set down [expr {-$span + [pedestal $values $low] - [pedestal $values $high]}]
+    return [dict create up $up down $down]
+}
+
+# Set the sampled span of the settling deck
+# The model's steps come from a run that samples near full scale and steps toward
+# balance, as a conversion does. Stepped away from balance, the same move gives a
+# top-plate difference up to 0.9 % smaller, because the comparator's input
+# capacitance depends on its state.
+proc params::path_deck {text span} {
+    set count [regsub -all -line {^\.param span=0$} $text ".param span=$span" changed]
+    if {$count != 1} {
+        error "the settling deck has $count lines '.param span=0', not one"
+    }
+    return $changed
+}
+
+# Run the nominal blocks: settling on the conversion's path, switch, comparator noise and offset
 proc params::nominal {folder header netlist {with_offset 1}} {
+    variable path_span
+    variable path_centre
     set found [dict create]
-    set log [blocks::run $folder settling [blocks::deck benches/settling.sp $header $netlist]]
-    set found [dict merge $found [settling $log]]
     set log [blocks::run $folder switch [blocks::deck benches/switch.sp $header $netlist]]
     set found [dict merge $found [switch $log [switch_hold [file join $blocks::root benches switch.sp]]]]
+    set log [blocks::run $folder steps [path_deck [blocks::deck benches/settling.sp $header $netlist] $path_span]]
+    set found [dict merge $found [settling $log [held_levels $found $path_span $path_centre]]]
     set log [blocks::run $folder comparator_noise [blocks::deck benches/comparator_noise.sp $header $netlist]]
     dict set found noise_v_rms [expr {[measure::pick [measure::read_values $log] noise_uv_rms] * 1e-6}]
     if {$with_offset} {

@@ -55,4 +55,40 @@ test config-missing {a configuration that is not there stops the script} -body {
     crossed::read_config [file join $cases no_such_config.toml]
 } -returnCodes error -match glob -result {cannot read the configuration *}
 
+test cell-met {a met row gives its worst value with its unit} -body {
+    crossed::verdict_cell {{met on the schematic} {1602.54 Ohm (at most 3000) at typ; 5 values from 1513.5 to 1602.5}}
+} -result {1602.54 Ohm, met}
+
+test cell-missed {a missed row says so} -body {
+    crossed::verdict_cell {{missed on the schematic} {801.5 uV (at most 715) at slow_hot}}
+} -result {801.5 uV, missed}
+
+test cell-no-unit {a figure without a unit keeps its value alone} -body {
+    crossed::verdict_cell {{met on the schematic} {0.845567 (at most 0.87) at typ}}
+} -result {0.845567, met}
+
+test cell-percent {a percentage keeps its sign} -body {
+    crossed::verdict_cell {{met on the schematic} {11.4 % (at most 20) at slow_hot}}
+} -result {11.4 %, met}
+
+test cell-garbled {a detail with no value gives the status alone} -body {
+    crossed::verdict_cell {{not measured} {no figure}}
+} -result {not measured}
+
+test write-table {one table, a row a judged row and a column a crossing, with empty cells where a bench did not run} -body {
+    set crossed::document [file join $root build tests crossed_page.rst]
+    file mkdir [file dirname $crossed::document]
+    set crossed::results [dict create \
+        a [dict create switch [dict create fault "" rows [dict create switch_ron {{met on the schematic} {1500 Ohm (at most 3000) at a}}]] \
+            converter [dict create fault "" rows [dict create linearity {{missed on the schematic} {1.6 LSB (at most 1.5) at a}}]]] \
+        b [dict create switch [dict create fault "ngspice stopped" rows [dict create]]]]
+    crossed::write {{name a process ss vdd 1.08 temp 85} {name b process ff vdd 1.32 temp -40}} {{name switch_ron figure switch.ron_ohm}}
+    set handle [open $crossed::document r]
+    set text [read $handle]
+    close $handle
+    set at [string first "   * - Row (figure)" $text]
+    set end [string first "\n\nRuns" $text]
+    list [string range $text $at [expr {$end - 1}]] [regexp {switch at b could not run: ngspice stopped} $text]
+} -result [list "   * - Row (figure)\n     - a\n     - b\n   * - switch_ron (switch.ron_ohm)\n     - 1500 Ohm, met\n     - \n   * - linearity\n     - 1.6 LSB, missed\n     - " 1]
+
 cleanupTests

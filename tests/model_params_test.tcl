@@ -53,6 +53,55 @@ test settling-missing {a log without a final value fails} -body {
     params::settling [write_file settling.log [string map {final_down5 other} [settling_log]]]
 } -returnCodes error -match glob -result {no value for final_down5}
 
+# Conversion path
+test settling-held {given held levels, step 1 starts from them and the later steps are unchanged} -body {
+    set found [params::settling [write_file settling.log [settling_log]] {up 0.905 down -0.903}]
+    list [near [dict get $found step1_d1_v] 0.405] [near [dict get $found step1_d0_v] 0.403] \
+        [near [dict get $found step2_d1_v] 0.2]
+} -result {1 1 1}
+
+test pedestal-points {the pedestal passes through its three levels and between them on a line} -body {
+    set values {pedestal_low_v -0.001 pedestal_mid_v -0.002 pedestal_high_v -0.004}
+    list [near [params::pedestal $values 0.04] -0.001] [near [params::pedestal $values 0.5] -0.002] \
+        [near [params::pedestal $values 0.73] -0.003] [near [params::pedestal $values 0.27] -0.0015]
+} -result {1 1 1 1}
+
+test pedestal-flat {beyond its end levels the pedestal is held flat} -body {
+    set values {pedestal_low_v -0.001 pedestal_mid_v -0.002 pedestal_high_v -0.004}
+    list [near [params::pedestal $values 0.0] -0.001] [near [params::pedestal $values 1.2] -0.004]
+} -result {1 1}
+
+test held-levels {the held levels add the two sides' pedestals with opposite signs} -body {
+    set values {pedestal_low_v -0.001 pedestal_mid_v -0.002 pedestal_high_v -0.004}
+    set held [params::held_levels $values 0.92 0.5]
+    list [near [dict get $held up] [expr {0.92 - 0.004 + 0.001}]] [near [dict get $held down] [expr {-0.92 - 0.001 + 0.004}]]
+} -result {1 1}
+
+test held-levels-missing {held levels without a pedestal fail} -body {
+    params::held_levels {pedestal_low_v -0.001 pedestal_high_v -0.004} 0.85 0.5
+} -returnCodes error -match glob -result {*pedestal_mid_v*}
+
+test path-deck-span {the settling deck's span line takes the path span, and nothing else changes} -body {
+    set text "title\n.param tclk=833n\n.param span=0\nVINPS a 0 {vref/2+span/2}\n"
+    expr {[params::path_deck $text 0.85] eq [string map {"span=0\n" "span=0.85\n"} $text]}
+} -result 1
+
+test path-deck-negative {a negative span passes with its sign} -body {
+    regexp -line {^\.param span=-0\.5$} [params::path_deck ".param span=0\n" -0.5]
+} -result 1
+
+test path-deck-missing {a deck without the span line fails} -body {
+    params::path_deck "title\n.param tclk=833n\n" 0.85
+} -returnCodes error -match glob -result {*0 lines*}
+
+test path-deck-twice {a deck with two span lines fails} -body {
+    params::path_deck ".param span=0\n.param span=0\n" 0.85
+} -returnCodes error -match glob -result {*2 lines*}
+
+test path-deck-set {a span already set is not taken for the line} -body {
+    params::path_deck ".param span=0.3\n" 0.85
+} -returnCodes error -match glob -result {*0 lines*}
+
 # Switch
 proc switch_log {} {
     return "ron_ohm = 1500\nron_ohm = 1520\nron_ohm = 1540\nron_ohm = 1560\nron_ohm = 1580\n\
