@@ -84,7 +84,9 @@ proc budget::run {image folder} {
 proc budget::main {run out} {
     variable terms
     set source [file join $run draws]
-    set nominal [params::settling [file join $run settling.log]]
+    set first [read_parameters [file join $source draw_001.txt]]
+    set held [params::held_levels $first $params::path_span $params::path_centre]
+    set nominal [params::settling [file join $run steps.log] $held]
     file mkdir $out
     set image [model::compile $out sndr_tb]
     set all [run $image $source]
