@@ -1,7 +1,7 @@
 Arecto converter
 * Whole converter: core on transistors, control in Icarus through d_cosim,
-* every control through a kit cell. Reset, a dummy conversion, then eight
-* DC inputs over 90 % of full scale, one conversion each.
+* every control through a kit cell. Reset, then eight DC inputs over 90 %
+* of full scale, one conversion each, back to back.
 
 .include circuits/arecto_core.spice
 .include circuits/sample_switch.spice
@@ -10,10 +10,10 @@ Arecto converter
 .include circuits/comparator.spice
 .include circuits/ref_divider.spice
 
-* timing: 1.2 MHz, conversion n starts on rising edge 12.5 + 12 (n - 1)
+* timing: 1.2 MHz, conversion n starts on rising edge 2.5 + 12 (n - 1)
 .param tclk=833.333n
 .param trelease={2*tclk}
-.param tstart={12.5*tclk}
+.param tstart={trelease+0.5*tclk}
 .param tconv={12*tclk}
 .param tend={tstart+8*tconv+0.5*tclk}
 
@@ -50,29 +50,33 @@ XCWCK clk 0 cparasitic c=2f
 * reset released on a falling clock edge
 VRST rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 
+* start tied high, so the first edge after release converts and the rest follow back to back
+XTHI start VDD 0 sg13g2_tiehi
+
 * controller in Icarus
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
 .model control d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/sar_cosim.vvp"]
-AIN [clk rst_n comp_p_buf comp_n_buf] [clk_d rst_d comp_p_d comp_n_d] to_digital
-ACTRL [clk_d rst_d comp_p_d comp_n_d]
-+ [sample_d strobe_en_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
+AIN [clk rst_n start comp_p_buf comp_n_buf] [clk_d rst_d start_d comp_p_d comp_n_d] to_digital
+ACTRL [clk_d rst_d start_d comp_p_d comp_n_d]
++ [sleep_d sample_d strobe_en_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
 + pb7_d pb6_d pb5_d pb4_d pb3_d pb2_d pb1_d pb0_d
 + na7_d na6_d na5_d na4_d na3_d na2_d na1_d na0_d
 + nb7_d nb6_d nb5_d nb4_d nb3_d nb2_d nb1_d nb0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] control
-AOUT [sample_d strobe_en_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d busy_d] control
+AOUT [sleep_d sample_d strobe_en_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
 + pb7_d pb6_d pb5_d pb4_d pb3_d pb2_d pb1_d pb0_d
 + na7_d na6_d na5_d na4_d na3_d na2_d na1_d na0_d
 + nb7_d nb6_d nb5_d nb4_d nb3_d nb2_d nb1_d nb0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d]
-+ [sample_a strobe_en_a pa7_a pa6_a pa5_a pa4_a pa3_a pa2_a pa1_a pa0_a
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d busy_d]
++ [sleep_a sample_a strobe_en_a pa7_a pa6_a pa5_a pa4_a pa3_a pa2_a pa1_a pa0_a
 + pb7_a pb6_a pb5_a pb4_a pb3_a pb2_a pb1_a pb0_a
 + na7_a na6_a na5_a na4_a na3_a na2_a na1_a na0_a
 + nb7_a nb6_a nb5_a nb4_a nb3_a nb2_a nb1_a nb0_a
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid] to_analog
++ data7 data6 data5 data4 data3 data2 data1 data0 valid busy] to_analog
 
 * controls into the core through kit buffers
+XBSLP sleep sleep_a VDD 0 sg13g2_buf_2
 XBSMP sample sample_a VDD 0 sg13g2_buf_2
 XBpa0 pa0 pa0_a VDD 0 sg13g2_buf_2
 XBpa1 pa1 pa1_a VDD 0 sg13g2_buf_2
@@ -112,7 +116,6 @@ XICLK clk_n clk VDD 0 sg13g2_inv_1
 XCG strobe clk_n strobe_en_a VDD 0 sg13g2_lgcp_1
 
 * core, decisions back to the controller through kit buffers
-XTLO sleep VDD 0 sg13g2_tielo
 XDUT VDDA 0 VREF VINP VINN sample strobe sleep
 + pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 na0 na1 na2 na3 na4 na5 na6 na7
@@ -120,7 +123,7 @@ XDUT VDDA 0 VREF VINP VINN sample strobe sleep
 XBCP comp_p_buf comp_p VDD 0 sg13g2_buf_1
 XBCN comp_n_buf comp_n VDD 0 sg13g2_buf_1
 
-* start from power-up; reset and the dummy conversion settle every latch
+* start from power-up, with reset holding the controller asleep
 .option xtrtol=7
 .tran 0.5n {tend} 0 2n uic
 

@@ -99,7 +99,7 @@ proc time_corner {corner libraries} {
 
     # Skip the tree's dummy loads, whose outputs have no net
     set missing [flow_figures::unannotated \
-        [flow_figures::read_report [file join $folder ${corner}_annotation.rpt]] clkload*/Y]
+        [flow_figures::read_report [file join $folder ${corner}_annotation.rpt]] {clkload*/[XY]}]
     if {[llength $missing] > 0} {
         fail "the parasitics leave out [llength $missing] drivers at the $corner corner: [lrange $missing 0 4]"
     }

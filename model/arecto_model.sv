@@ -12,6 +12,7 @@ module arecto_model #(
   input  real        vinn,
   input  logic       sample,
   input  logic       strobe,
+  input  logic       sleep,
   input  logic [7:0] pa,
   input  logic [7:0] nb,
   input  logic [7:0] pb,
@@ -126,8 +127,10 @@ module arecto_model #(
   real   parameter_values [$];
   bit    parameter_given [$];
 
-  initial
+  initial begin
     comp_p = 1'b0;
+    comp_n = 1'b1;
+  end
 
   // List the parameter names
   function automatic void list_names();
@@ -523,11 +526,18 @@ module arecto_model #(
   // its pa bit (d = 1) or pb bit (d = 0), as nb and na move with them. The
   // comparator noise is an estimate from .noise on the preamplifier, not a
   // transient figure. The SR latch holds the decision through the comparator's
-  // reset, so the outputs change only after a strobe.
+  // reset, so the outputs change only after a strobe. Asleep, the comparator has
+  // no current to decide with and a strobe leaves both outputs low, while the
+  // plates go on drooping as in any hold.
   always @(posedge strobe)
-    if (strobe === 1'b1) begin
+    if (strobe === 1'b1) begin : compare
       if (!loaded)
         $fatal(1, "arecto_model: strobe before a parameter file was loaded");
+      if (sleep !== 1'b0) begin
+        comp_p <= #(DECISION_DELAY) (sleep === 1'b1) ? 1'b0 : 1'bx;
+        comp_n <= #(DECISION_DELAY) (sleep === 1'b1) ? 1'b0 : 1'bx;
+        disable compare;
+      end
 
       // Settled difference
       if (sample === 1'b1) begin
@@ -557,8 +567,7 @@ module arecto_model #(
       // Decision: d = VTOPP - VTOPN - offset + noise > 0
       decision = compared_v - offset_v + (noise_on ? noise_v_rms * normal() : 0.0) > 0.0;
       comp_p <= #(DECISION_DELAY) decision;
+      comp_n <= #(DECISION_DELAY) ~decision;
     end
-
-  assign comp_n = ~comp_p;
 
 endmodule

@@ -3,6 +3,7 @@
 module sar_control (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       start,
   input  logic       comp_p,
   input  logic       comp_n,
   output logic       sample,
@@ -12,15 +13,18 @@ module sar_control (
   output logic [7:0] na,
   output logic [7:0] nb,
   output logic [7:0] data,
-  output logic       valid
+  output logic       valid,
+  output logic       sleep,
+  output logic       busy
 );
 
   localparam logic [3:0] LAST_CYCLE = 4'd11;
 
   logic [3:0] cycle;
   logic       decision;
+  logic       begin_conversion;
+  logic       stop;
   logic       rest;
-  logic       dummy;
   logic [2:0] step;
   logic [7:0] pa_q, pb_q, na_q, nb_q;
   logic [7:0] code;
@@ -29,23 +33,41 @@ module sar_control (
   // Equal comp_p and comp_n (an unresolved or invalid latch state) count as d = 0.
   assign decision = comp_p & ~comp_n;
 
+  // Take start and stop
+  // A conversion begins on an edge that sees start high in cycle 11 or asleep, so a
+  // start held high runs back to back. Start low on the edge that raises valid, or on
+  // the next one, puts the plates to rest and raises sleep on that edge. A start that
+  // comes and goes within cycles 0 to 9 is ignored.
+  assign begin_conversion = start && (cycle == LAST_CYCLE);
+  assign stop = !start && (cycle >= 4'd10);
+
   // Count cycles
-  // Reset holds the count at the end of cycle 1, so the first edge after release
-  // starts cycle 2 with the strobe enabled and the dummy conversion takes a fresh d1.
+  // The count rests at cycle 11 while asleep, so reset leaves it ready for a start.
+  // A stopped clock while asleep holds every output, and the next start converts normally.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      cycle <= 4'd1;
+      cycle <= LAST_CYCLE;
     else if (cycle == LAST_CYCLE)
-      cycle <= 4'd0;
+      cycle <= start ? 4'd0 : LAST_CYCLE;
     else
       cycle <= cycle + 4'd1;
+
+  // Sleep and busy
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sleep <= 1'b1;
+      busy  <= 1'b0;
+    end else begin
+      sleep <= stop;
+      busy  <= begin_conversion || (cycle <= 4'd9);
+    end
 
   // Sample in cycles 0 and 1
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       sample <= 1'b0;
     else
-      sample <= (cycle == LAST_CYCLE) || (cycle == 4'd0);
+      sample <= begin_conversion || (cycle == 4'd0);
 
   // Enable the strobe in cycles 2 to 10
   always_ff @(posedge clk or negedge rst_n)
@@ -65,7 +87,9 @@ module sar_control (
       rest <= (cycle == 4'd0);
 
   // Move one step per cycle
-  // Cycle 2 moves step 1 (bit 0) and cycle 9 moves step 8 (bit 7).
+  // Cycle 2 moves step 1 (bit 0) and cycle 9 moves step 8 (bit 7). Every way into
+  // sleep clears the plates with the switches off, so each top plate returns to its
+  // own sample inside the rails before it can leak.
   assign step = 3'(cycle - 4'd2);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -74,7 +98,7 @@ module sar_control (
       pb_q <= 8'hff;
       na_q <= 8'h00;
       nb_q <= 8'hff;
-    end else if (cycle == 4'd0) begin
+    end else if (cycle == 4'd0 || stop) begin
       pa_q <= 8'h00;
       pb_q <= 8'hff;
       na_q <= 8'h00;
@@ -93,8 +117,8 @@ module sar_control (
   assign na = na_q & ~{8{rest}};
 
   // Decode the decisions
-  // pa_q holds d1 to d8 until the plates are cleared in cycle 1. The weights add up
-  // to exactly 255, so overrange inputs saturate without a wrap.
+  // pa_q holds d1 to d8 until the plates are cleared. The weights add up to
+  // exactly 255, so overrange inputs saturate without a wrap.
   assign code = (pa_q[0] ? 8'd128 : 8'd0) + (pa_q[1] ? 8'd56 : 8'd0)
               + (pa_q[2] ? 8'd32 : 8'd0)  + (pa_q[3] ? 8'd16 : 8'd0)
               + (pa_q[4] ? 8'd8 : 8'd0)   + (pa_q[5] ? 8'd8 : 8'd0)
@@ -102,20 +126,14 @@ module sar_control (
               + {7'd0, decision};
 
   // Register the code
-  // The first conversion after reset only brings the top plates to mid-level, so
-  // its code is dropped and valid stays low.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       data  <= 8'h00;
       valid <= 1'b0;
-      dummy <= 1'b1;
-    end else if (cycle == 4'd10) begin
-      if (!dummy)
-        data <= code;
-      valid <= ~dummy;
-      dummy <= 1'b0;
     end else begin
-      valid <= 1'b0;
+      if (cycle == 4'd10)
+        data <= code;
+      valid <= (cycle == 4'd10);
     end
 
 endmodule

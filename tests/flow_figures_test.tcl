@@ -82,13 +82,17 @@ test cells-missing {a log without the table fails} -body {
 } -returnCodes error -result {no cell type table in the final report}
 
 # parasitic annotation
-test annotation-skip {the dummy loads are skipped and other drivers kept} -body {
-    flow_figures::unannotated [case annotation.rpt] clkload*/Y
+test annotation-skip {the dummy loads, inverters and buffers, are skipped and other drivers kept} -body {
+    flow_figures::unannotated [case annotation.rpt] {clkload*/[XY]}
 } -result {_214_/Y}
+
+test annotation-buffer {a pattern for inverter loads keeps a buffer load} -body {
+    flow_figures::unannotated [case annotation.rpt] clkload*/Y
+} -result {clkload2/X _214_/Y}
 
 test annotation-all {without a pattern every listed driver is kept} -body {
     llength [flow_figures::unannotated [case annotation.rpt]]
-} -result 3
+} -result 4
 
 test annotation-missing {a log without the summary fails} -body {
     flow_figures::unannotated [case slack_none.rpt] clkload*/Y

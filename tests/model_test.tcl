@@ -188,7 +188,7 @@ test model-tracking {a 10 MOhm switch leaves 69 % of the previous plate value} -
     set parameters [parameters_with slow_switch \
         {ron1_ohm 1e7 ron2_ohm 1e7 ron3_ohm 1e7 ron4_ohm 1e7 ron5_ohm 1e7}]
     convert slow_switch $parameters {100.5 100.5 -50.5 -50.5}
-} -result {160 159 112 111}
+} -result {159 159 112 111}
 
 # Noise
 set centres [lrepeat 400 0.5]

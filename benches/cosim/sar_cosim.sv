@@ -6,25 +6,28 @@
 // The Icarus shim of d_cosim reads one 32-bit word a port and hangs ngspice on a
 // wider one. Its vector is the ports in this order, each most significant bit first.
 module sar_cosim (
-  input  logic [3:0]  din,
-  output logic [1:0]  timing,
+  input  logic [4:0]  din,
+  output logic [2:0]  timing,
   output logic [31:0] plates,
-  output logic [8:0]  result
+  output logic [9:0]  result
 );
 
   sar_control control (
-    .clk       (din[3]),
-    .rst_n     (din[2]),
+    .clk       (din[4]),
+    .rst_n     (din[3]),
+    .start     (din[2]),
     .comp_p    (din[1]),
     .comp_n    (din[0]),
+    .sleep     (timing[2]),
     .sample    (timing[1]),
     .strobe_en (timing[0]),
     .pa        (plates[31:24]),
     .pb        (plates[23:16]),
     .na        (plates[15:8]),
     .nb        (plates[7:0]),
-    .data      (result[8:1]),
-    .valid     (result[0])
+    .data      (result[9:2]),
+    .valid     (result[1]),
+    .busy      (result[0])
   );
 
 endmodule

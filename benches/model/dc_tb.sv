@@ -11,7 +11,9 @@ module dc_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       start = 1'b1;
   logic       valid;
+  logic       busy;
   logic [7:0] data;
   real        vinp = VREF / 2.0;
   real        vinn = VREF / 2.0;
@@ -25,10 +27,12 @@ module dc_tb;
   model_converter converter (
     .clk   (clk),
     .rst_n (rst_n),
+    .start (start),
     .vinp  (vinp),
     .vinn  (vinn),
     .data  (data),
-    .valid (valid)
+    .valid (valid),
+    .busy  (busy)
   );
 
   // Run the clock at 1.2 MHz
@@ -83,20 +87,24 @@ module dc_tb;
     $display("dc_tb: %0d inputs from %s, LSB %.4f mV, full scale %.2f mV", inputs.size(), inputs_path,
              1.0e3 * converter.core.lsb_v, 1.0e3 * converter.core.full_scale_v);
 
-    // Reset, released on a falling edge
+    // Reset, released on a falling edge with the first input
+    // The plates hold mid-level through reset, so the first conversion starts from
+    // the same plate state as one that follows a conversion.
     #10;
     rst_n = 1'b0;
     repeat (2) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
+    vinp = VREF / 2.0 + inputs[0] / 2.0;
+    vinn = VREF / 2.0 - inputs[0] / 2.0;
 
-    // Set each input in cycle 6 of the conversion before its own
-    // Rising edge r after the release starts cycle r + 1 of the dummy conversion,
-    // so cycle 6 of conversion m (the dummy is 0) starts at edge 12 m + 5.
-    next = 0;
-    for (rising = 1; rising <= CYCLES * (inputs.size() + 1); rising++) begin
+    // Set each further input in cycle 6 of the conversion before its own
+    // start is held high, so rising edge r after the release starts cycle r - 1 of
+    // the first conversion, and cycle 6 of conversion m starts at edge 12 (m - 1) + 7.
+    next = 1;
+    for (rising = 1; rising <= CYCLES * inputs.size() + 2; rising++) begin
       @(posedge clk);
-      if (rising % CYCLES == INPUT_CYCLE - 1 && next < inputs.size()) begin
+      if (rising % CYCLES == INPUT_CYCLE + 1 && next < inputs.size()) begin
         vinp = VREF / 2.0 + inputs[next] / 2.0;
         vinn = VREF / 2.0 - inputs[next] / 2.0;
         next++;

@@ -6,10 +6,12 @@
 module model_converter (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       start,
   input  real        vinp,
   input  real        vinn,
   output logic [7:0] data,
-  output logic       valid
+  output logic       valid,
+  output logic       busy
 );
 
   localparam real VDDA = 1.2;
@@ -20,12 +22,14 @@ module model_converter (
   logic       sample;
   logic       strobe_en;
   logic       strobe;
+  logic       sleep;
   logic       enable_latched = 1'b0;
   logic [7:0] pa, pb, na, nb;
 
   sar_control control (
     .clk       (clk),
     .rst_n     (rst_n),
+    .start     (start),
     .comp_p    (comp_p),
     .comp_n    (comp_n),
     .sample    (sample),
@@ -35,7 +39,9 @@ module model_converter (
     .na        (na),
     .nb        (nb),
     .data      (data),
-    .valid     (valid)
+    .valid     (valid),
+    .sleep     (sleep),
+    .busy      (busy)
   );
 
   arecto_model core (
@@ -46,6 +52,7 @@ module model_converter (
     .vinn   (vinn),
     .sample (sample),
     .strobe (strobe),
+    .sleep  (sleep),
     .pa     (pa),
     .nb     (nb),
     .pb     (pb),

@@ -12,7 +12,9 @@ module sndr_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       start = 1'b1;
   logic       valid;
+  logic       busy;
   logic [7:0] data;
   real        vinp = VREF / 2.0;
   real        vinn = VREF / 2.0;
@@ -28,10 +30,12 @@ module sndr_tb;
   model_converter converter (
     .clk   (clk),
     .rst_n (rst_n),
+    .start (start),
     .vinp  (vinp),
     .vinn  (vinn),
     .data  (data),
-    .valid (valid)
+    .valid (valid),
+    .busy  (busy)
   );
 
   // Run the clock at 1.2 MHz
@@ -115,12 +119,12 @@ module sndr_tb;
       phasor_sin = 0.0;
       rst_n = 1'b1;
 
-      // Run the dummy conversion and the record
+      // Run the record, back to back from the first edge after the release
       // The window ends two cycles after the last code and ten before the next,
       // so a missing or an extra valid changes the count.
       collected = 0;
       collecting = 1'b1;
-      repeat (CYCLES * (samples + 1)) @(posedge clk);
+      repeat (CYCLES * samples + 2) @(posedge clk);
       collecting = 1'b0;
       if (collected != samples)
         $fatal(1, "sndr_tb: draw %0d gave %0d codes, expected %0d", draw, collected, samples);

@@ -10,11 +10,14 @@ module reset_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       start = 1'b0;
   logic       comp_p = 1'b0;
   logic       comp_n = 1'b1;
   logic       sample;
   logic       strobe_en;
   logic       valid;
+  logic       sleep;
+  logic       busy;
   logic [7:0] pa, pb, na, nb;
   logic [7:0] data;
   logic [7:0] pattern = 8'h5b;
@@ -24,6 +27,7 @@ module reset_tb;
   sar_control dut (
     .clk       (clk),
     .rst_n     (rst_n),
+    .start     (start),
     .comp_p    (comp_p),
     .comp_n    (comp_n),
     .sample    (sample),
@@ -33,7 +37,9 @@ module reset_tb;
     .na        (na),
     .nb        (nb),
     .data      (data),
-    .valid     (valid)
+    .valid     (valid),
+    .sleep     (sleep),
+    .busy      (busy)
   );
 
   // Run the clock at 1.2 MHz
@@ -47,13 +53,23 @@ module reset_tb;
     comp_n = ~pattern[0];
   end
 
+  // Raise start after the release and drop it for the last conversions
+  initial begin
+    wait (rst_n === 1'b0);
+    wait (rst_n === 1'b1);
+    repeat (3) @(negedge clk);
+    start = 1'b1;
+    repeat (2 * 12) @(negedge clk);
+    start = 1'b0;
+  end
+
   // Count the unknown output bits
   task automatic count_unknowns(input string when_taken);
-    logic [42:0] outputs;
+    logic [44:0] outputs;
     int          found;
-    outputs = {sample, strobe_en, valid, data, pa, pb, na, nb};
+    outputs = {sleep, busy, sample, strobe_en, valid, data, pa, pb, na, nb};
     found = 0;
-    for (int index = 0; index < 43; index++)
+    for (int index = 0; index < 45; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz)
         found++;
     if (found > 0)
@@ -82,7 +98,7 @@ module reset_tb;
       count_unknowns("in reset, low phase");
     end
 
-    // Release and run a dummy and two real conversions
+    // Release and run two conversions back to back, then sleep
     #200;
     rst_n = 1'b1;
     $display("  reset released at %0.1f ns", $realtime);

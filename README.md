@@ -141,31 +141,33 @@ IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots also need gnuplot
 | pb0..pb7, na0..na7 | input | controls of the P-side B and N-side A half-caps, moved by d = 0; pb rests high, na rests low |
 | comp_p, comp_n | output | latched decision, comp_p high when TOPP is above TOPN |
 
-The controller `rtl/sar_control.sv` has `clk`, `rst_n`, `comp_p`, `comp_n`
-in and `sample`, `strobe_en`, `pa`, `pb`, `na`, `nb`, `data[7:0]`, `valid`
-out. The strobe is the clock's low phase gated by `strobe_en` in a kit clock
+The controller `rtl/sar_control.sv` has `clk`, `rst_n`, `start`, `comp_p`,
+`comp_n` in and `sample`, `strobe_en`, `pa`, `pb`, `na`, `nb`, `data[7:0]`,
+`valid`, `sleep`, `busy` out. The strobe is the clock's low phase gated by `strobe_en` in a kit clock
 gate (sg13g2_lgcp_1), so it can't glitch.
 
 ## Timing
 
 | Cycle | Action |
 | --- | --- |
-| 0 | `sample` rises on the rising edge; the plates return to rest on the falling edge |
+| 0 | the rising edge that sees `start` high while idle lowers `sleep` and raises `sample` and `busy`; the plates return to rest on the falling edge |
 | 2 | `sample` falls on the rising edge; first strobe in the low half (d1) |
 | 3 to 10 | step k = cycle - 2 moves by d(k) on the rising edge; strobe in the low half |
-| 11 | code on `data`, `valid` high for one cycle |
+| 11 | code on `data`, `valid` high for one cycle, `busy` low |
 
 The code is 128 d1 + 56 d2 + 32 d3 + 16 d4 + 8 d5 + 8 d6 + 4 d7 + 2 d8 + d9.
-While `rst_n` is low, `sample` is low and the plates rest. The conversion
-after reset is a dummy with `valid` held low: its steps bring both top plates
-to mid-level before `sample` first rises, which keeps the boosted gate within
-the kit's 1.65 V after a reset in the middle of a conversion.
+With `start` held high, conversions run back to back at 100 kS/s. If `start`
+is low on the edge that raises `valid`, or on the edge after it, the plates
+return to rest and `sleep` rises on that edge, with the switches off. A start
+seen in cycles 0 to 9 is ignored. While `rst_n` is low, `sleep` is high,
+`sample` is low and the plates rest, and the first conversion after reset
+gives a valid code. A stopped clock while asleep holds every output.
 
 ## Benches
 
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
-| converter | whole converter with the controller in d_cosim: reset, dummy conversion, 8 DC inputs; then the block runs for the model and the model on the same inputs | about 11 min |
+| converter | whole converter with the controller in d_cosim: reset, then 8 DC inputs back to back; then the block runs for the model and the model on the same inputs | about 11 min |
 | model_sndr | block runs (settling, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each, in four Icarus runs side by side | about 6 min, and 9 to 11 min of CPU |
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
