@@ -33,4 +33,6 @@ XCWTP TOPP VSS cparasitic c=5f
 XCWTN TOPN VSS cparasitic c=5f
 * mid-tap run from the divider to both switches, about 60 um
 XCWR2 VR2 VSS cparasitic c=5f
+* sleep run from the core's edge to the comparator and the divider, about 40 um
+XCWSL sleep VSS cparasitic c=3f
 .ends arecto_core

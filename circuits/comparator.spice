@@ -2,27 +2,44 @@
 
 .subckt comparator INP INN STROBE SAMPLE SLEEP COMP_P COMP_N VDDA VSS
 
-* preamplifier bias, 0.22 uA at typical through 4.3 MOhm
+* preamplifier bias, 92 nA at typical through 10.8 MOhm
 * A resistor from VDDA sets the current, so there is no second operating point to start from.
-XRB1 VDDA rb1 VSS rhigh w=0.5u l=330u
-XRB2 rb1 rb2 VSS rhigh w=0.5u l=330u
-XRB3 rb2 rb3 VSS rhigh w=0.5u l=330u
-XRB4 rb3 nbias VSS rhigh w=0.5u l=330u
+* sleep switch, off with SLEEP at VDD
+* Its on-resistance of some 10 kOhm is lost in the 10.8 MOhm string.
+XMSL rtop SLEEP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* four bars of 830 um, 3.3 MOhm each at 0.42 um effective width
+XRB1 rtop rb1 VSS rhigh w=0.5u l=830u
+XRB2 rb1 rb2 VSS rhigh w=0.5u l=830u
+XRB3 rb2 rb3 VSS rhigh w=0.5u l=830u
+XRB4 rb3 nbias VSS rhigh w=0.5u l=830u
 * long channel for a mirror that tracks the tail over VDDA
 XMB nbias nbias VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Pull the bias to VSS in sleep, so the tail gate does not float. The string
+* then sits at VSS from the open switch down.
+XMSB nbias SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * preamplifier
 * The pair is biased all the time, so no channel charge is switched onto the
 * top plates at the strobe. The StrongARM pair alone kicked the plate common
 * mode by 40 to 68 mV in the converter.
-* twice the bias device, 0.49 uA at typical
-XMPT ptail nbias VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* twice the bias device, 0.22 uA at typical
+* The mirror gives 2.4 times, because the tail device sits at a larger drain voltage.
+XMPT tail_source nbias VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Cut the tail in sleep. With its gate at VSS the tail still passed 0.66 nA at
+* typical, because the bias holds it only about 0.2 V above that point.
+XMTS ptail awake tail_source VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* local SLEEP inverter for the tail switch
+XMIP awake SLEEP VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIN awake SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * L of 0.5 um keeps Vth near 0.38 V at slow_cold under the 0.5 V common mode,
 * and 1 um2 a device sets an offset sigma near 6 mV
 XMP1 pre_n INP ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 pre_p INN ptail VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rhigh drawn 0.5 um wide acts as about 0.42 um, so each 420 um load is 1.36 MOhm.
-* It drops about 0.33 V, for a gain near 7.4 that tracks over the corners.
+* At 0.11 uA a side it drops about 0.15 V, for a gain near 4.1 that tracks
+* over the corners (3.9 to 4.3). A longer load for more gain would grow its own
+* capacitance with the square of its length and slow the pole past the 4 LSB
+* steps at slow_cold, so the latch below is made larger instead.
 XRL1A VDDA rl1 VSS rhigh w=0.5u l=210u
 XRL1B rl1 pre_n VSS rhigh w=0.5u l=210u
 XRL2A VDDA rl2 VSS rhigh w=0.5u l=210u
@@ -39,7 +56,7 @@ XMSN sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 * move onto the held plates comes back at balance. Opening early costs about
 * 0.01 LSB a nanosecond at fast_hot, and with a 0.5 um pull-up it opened some
 * 40 ps before the switches. The first strobe is 416 ns on, against the
-* preamplifier's 34 ns pole.
+* preamplifier's 30 ns pole (44 ns at slow_cold).
 XMSP sample_n SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCSD sample_n VSS cap_cmim w=2u l=2u
 * 0.3 um holds the outputs within 5 to 9 mV of each other at full-scale input
@@ -50,14 +67,15 @@ XMEQ pre_p sample_n pre_n VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 XM0 tail STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch input pair on the preamplifier outputs
-* 0.5 um2 a device; the preamplifier's gain of about 7 divides its offset
-XM1 xp pre_p tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 xn pre_n tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um2 a device, four times the old area, halves the latch's own offset, so
+* behind a gain of 4.1 it adds about 2.2 mV to the pair's 5.5 mV
+XM1 xp pre_p tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2 xn pre_n tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * regenerative NMOS pair
-* 0.5 um2 a device; its mismatch reaches the input divided by the preamplifier's gain
-XM3 lp ln xp VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 ln lp xn VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um2 a device, for the same reason as the input pair
+XM3 lp ln xp VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 ln lp xn VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * regenerative PMOS pair
 * turns on last, so 0.3 um2 is enough
@@ -98,4 +116,5 @@ XCWLN ln VSS cparasitic c=1f
 XCWOP COMP_P VSS cparasitic c=2f
 XCWON COMP_N VSS cparasitic c=2f
 XCWSN sample_n VSS cparasitic c=0.5f
+XCWAW awake VSS cparasitic c=0.5f
 .ends comparator
