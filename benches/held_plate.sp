@@ -84,9 +84,9 @@ RSMP source drive 100
 XBSMP sample drive VDD 0 sg13g2_buf_2
 XCWD drive 0 cparasitic c=1f
 
-* switches onto the held plates, middle nodes held from the divider's mid tap (about 0.5 MOhm)
+* switches onto the held plates, middle nodes held from the divider's mid tap (about 2.2 MOhm)
 VMIDS mid_source 0 {vref/2}
-RMID mid_source mid 500k
+RMID mid_source mid 2.2meg
 XCWM mid 0 cparasitic c=8f
 XSWP VINP topp sample mid VDDA 0 sample_switch
 XSWN VINN topn sample mid VDDA 0 sample_switch
