@@ -52,9 +52,16 @@ flow:
 	tclsh flow/flow.tcl
 
 # Run the converter at typical and print its codes beside the model's
+# Each code is printed from the deck's log as it comes out, then the block runs
+# and the model follow.
 CODES := build/signoff/converter/spec/converter/typ/command.log
 converter: build
-	signoff sim $(CONFIG) converter --corner typ --samples 0 -j $(JOBS) --out build/signoff/converter
+	@rm -rf build/signoff/converter
+	@echo "converter: about 10 minutes on transistors, then 2 minutes of block runs and the model"
+	@signoff sim $(CONFIG) converter --corner typ --samples 0 -j $(JOBS) --out build/signoff/converter > build/converter.txt 2>&1 & \
+	pid=$$!; \
+	tail --pid=$$pid -F -n +1 build/signoff/converter/spec/converter/typ/converter.log 2>/dev/null | grep --line-buffered '^conversion'; \
+	wait $$pid; status=$$?; cat build/converter.txt; exit $$status
 	@echo "input (mV), code and model code of each conversion:"
 	@paste -d ' ' <(sed -n 's/^input_mv = //p' $(CODES)) <(sed -n 's/^code = //p' $(CODES)) <(sed -n 's/^model_code = //p' $(CODES))
 

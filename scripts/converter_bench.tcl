@@ -50,10 +50,20 @@ proc agreement::main {} {
     # Convert the same inputs with the model
     lassign [model::nominal_file $folder $header $netlist $temperature] parameters
     set codes [model::convert $folder $parameters [inputs $deck]]
-    foreach code $codes difference [differences [dict get $result codes] $codes] {
+    set differences [differences [dict get $result codes] $codes]
+    foreach code $codes difference $differences {
         puts [format "model_code = %d" $code]
         puts [format "code_difference_lsb = %d" $difference]
     }
+    puts [format "exact_codes = %d" [exact $differences]]
+}
+
+# Count the inputs where model and transistors give the same code
+proc agreement::exact {differences} {
+    if {[llength $differences] == 0} {
+        error "no code differences to count"
+    }
+    return [llength [lsearch -all -exact $differences 0]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -233,6 +233,14 @@ test agreement-count {unequal counts fail} -body {
     agreement::differences {10 20} {10}
 } -returnCodes error -match glob -result {2 transistor codes against 1*}
 
+test agreement-exact {only zero differences count as exact} -body {
+    list [agreement::exact {1 0 2 0 0}] [agreement::exact {1 1}] [agreement::exact {0 0 0 0 0 0 0 0}]
+} -result {3 0 8}
+
+test agreement-exact-empty {no differences at all fail} -body {
+    agreement::exact {}
+} -returnCodes error -match glob -result {no code differences*}
+
 test agreement-inputs {the converter deck's eight inputs are read in order} -body {
     set inputs [agreement::inputs [file join $here .. benches converter.sp]]
     list [llength $inputs] [lindex $inputs 0] [lindex $inputs 7]

@@ -30,4 +30,12 @@ module sar_cosim (
     .busy      (result[0])
   );
 
+  // Report each code as it comes out
+  // The controller updates data before valid in one block, so data is new here.
+  // The line is flushed, because ngspice writes its log to a file.
+  always @(posedge result[1]) begin
+    $display("conversion: code %0d at %0t ps", result[9:2], $time);
+    $fflush;
+  end
+
 endmodule

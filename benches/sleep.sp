@@ -1,0 +1,215 @@
+Arecto sleep
+* Whole converter through sleep: a conversion of each input at the rails, a
+* sleep after each with the plates at rest and each top plate left on its
+* sample at a rail, the next conversion sampling the other rail, a reset while
+* asleep, and one more conversion. The draw from VDDA and VREF is taken late in
+* the first sleep.
+
+.include circuits/arecto_core.spice
+.include circuits/sample_switch.spice
+.include circuits/cdac_array.spice
+.include circuits/cdac_driver.spice
+.include circuits/comparator.spice
+.include circuits/ref_divider.spice
+
+* timing: 1.2 MHz, rising edges at (n + 0.5) tclk
+* Conversion 1 starts at edge 2.5, 2 at 38.5 and 3 at 56.5; valid rises 11 cycles on.
+.param tclk=833.333n
+.param trelease={2*tclk}
+.param c1={2.5*tclk} c2={38.5*tclk} c3={56.5*tclk}
+.param treset={52*tclk} trelease2={54*tclk}
+.param tswap1={25*tclk} tswap2={55*tclk}
+.param tdraw1={c1+17*tclk} tdraw2={c2-tclk}
+.param tend={c3+14*tclk}
+.csparam c1={c1} c2={c2} c3={c3} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
+
+* supplies: digital VDD for the kit cells, VDDA for the core
+VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
+
+* reference through 200 Ohm
+VREFS vrefs 0 {vref}
+RREF vrefs VREF 200
+
+* inputs at the rails through 1 kOhm with 1 pF at each pin, swapped in each sleep
+VINPS vinps 0 pwl(0 {vdd} {tswap1} {vdd} {tswap1+1n} 0 {tswap2} 0 {tswap2+1n} {vdd})
+VINNS vinns 0 pwl(0 0 {tswap1} 0 {tswap1+1n} {vdd} {tswap2} {vdd} {tswap2+1n} 0)
+RINP vinps VINP 1k
+RINN vinns VINN 1k
+CINP VINP 0 1p
+CINN VINN 0 1p
+
+* reset released on a falling clock edge, and pulsed while asleep
+VRST rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd} {treset} {vdd} {treset+1n} 0 {trelease2} 0 {trelease2+1n} {vdd})
+
+* start for one rising edge before each conversion
+VSTART start 0 pwl(0 0 {c1-0.25*tclk} 0 {c1-0.25*tclk+1n} {vdd} {c1+0.75*tclk} {vdd} {c1+0.75*tclk+1n} 0
++ {c2-0.25*tclk} 0 {c2-0.25*tclk+1n} {vdd} {c2+0.75*tclk} {vdd} {c2+0.75*tclk+1n} 0
++ {c3-0.25*tclk} 0 {c3-0.25*tclk+1n} {vdd} {c3+0.75*tclk} {vdd} {c3+0.75*tclk+1n} 0)
+
+* controller in Icarus, with the core and its kit cells
+.model control d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/sar_cosim.vvp"]
+.include $ROOT/benches/converter_control.sp
+
+* ground as a node for the stress list
+VGND ground 0 0
+
+* start from power-up, with reset holding the controller asleep
+.option xtrtol=7
+.tran 0.5n {tend} 0 2n uic
+
+.control
+set sides = ( xdut.xswp. xdut.xswn. )
+set plates = ( xdut.topp xdut.topn )
+set inputs = ( vinp vinn )
+save i(vdda) i(vrefs) v(vdda) v(ground) v(sample) v(xdut.vr2) v(valid) v(vinp) v(vinn)
++ v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(xdut.topp) v(xdut.topn) v(xdut.xcmp.ptail) v(xdut.xcmp.pre_p) v(xdut.xcmp.pre_n)
+foreach side $sides
+  foreach node sample_n bottom_n mid_n gate gate_outer tee well charge boost_top boost_bottom pgate cascode pulldown
+    save v($side$node)
+  end
+end
+run
+
+* take the draw from VDDA and VREF late in the first sleep
+meas tran ivdda avg i(vdda) from=$&tdraw1 to=$&tdraw2
+meas tran ivref avg i(vrefs) from=$&tdraw1 to=$&tdraw2
+let sleep_nw = -(supply*ivdda + reference*ivref)*1e9
+echo "sleep_nw = $&sleep_nw"
+
+* read each code in the middle of its valid pulse, against the rail it sampled
+let starts = vector(3)
+let starts[0] = c1
+let starts[1] = c2
+let starts[2] = c3
+let expected = vector(3)
+let expected[0] = 255
+let expected[1] = 0
+let expected[2] = 255
+let k = 0
+repeat 3
+  let t = starts[k] + 11.5*tclk
+  let code = 0
+  let weight = 128
+  foreach bit 7 6 5 4 3 2 1 0
+    meas tran level find v(data$bit) at=$&t
+    if level > supply/2
+      let code = code + weight
+    end
+    let weight = weight/2
+  end
+  let miss = abs(code - expected[k])
+  echo "code = $&code"
+  echo "code_error = $&miss"
+  let k = k + 1
+end
+
+* find how far either top plate went past the rails
+let over = vecmax(v(xdut.topp)) - supply
+if vecmax(v(xdut.topn)) - supply > over
+  let over = vecmax(v(xdut.topn)) - supply
+end
+let under = -vecmin(v(xdut.topp))
+if -vecmin(v(xdut.topn)) > under
+  let under = -vecmin(v(xdut.topn))
+end
+let excursion = 0
+if over > excursion
+  let excursion = over
+end
+if under > excursion
+  let excursion = under
+end
+echo "plate_over_v = $&over"
+echo "plate_under_v = $&under"
+echo "plate_excursion_v = $&excursion"
+
+* find the largest voltage across any device of both sampling switches and the comparator's input pair
+* Entries in cell order: the three inverters, outer and inner switch, mid-level tie, helper, well tie
+* and pull-down, the two precharge devices, bottom plate, tie, input, the three on the tie gate,
+* cascode, the two pull-downs and the cascode lift.
+set gates   = ( sample sample sample sample sample sample
++ gate_outer gate mid_n sample_n gate mid_n
++ sample gate bottom_n pgate gate gate sample sample
++ vdda sample_n sample_n gate )
+set drains  = ( sample_n sample_n bottom_n bottom_n mid_n mid_n
++ tee plate tee plate well well
++ charge charge boost_bottom gate boost_bottom pgate pgate pgate
++ gate cascode pulldown vdda )
+set sources = ( ground vdda ground vdda ground vdda
++ input tee vr2 input input ground
++ vdda boost_top ground boost_top input boost_bottom boost_bottom vdda
++ cascode pulldown ground cascode )
+* Names without a path are the core's own nodes, named as the switch's ports.
+let peak = 0
+let s = 1
+foreach side $sides
+  let k = 1
+  repeat 24
+    set g = $gates[$&k]
+    set d = $drains[$&k]
+    set n = $sources[$&k]
+    strcmp same $g sample
+    if $same ne 0
+      strcmp same $g vdda
+      if $same ne 0
+        set g = $side$g
+      end
+    end
+    strcmp same $d plate
+    if $same eq 0
+      set d = $plates[$&s]
+    else
+      strcmp same $d vdda
+      if $same ne 0
+        set d = $side$d
+      end
+    end
+    strcmp same $n input
+    if $same eq 0
+      set n = $inputs[$&s]
+    else
+      strcmp same $n vr2
+      if $same eq 0
+        set n = xdut.vr2
+      else
+        strcmp ground_same $n ground
+        strcmp supply_same $n vdda
+        if $ground_same ne 0
+          if $supply_same ne 0
+            set n = $side$n
+          end
+        end
+      end
+    end
+    let across = vecmax(abs(v($g) - v($n)))
+    if vecmax(abs(v($g) - v($d))) > across
+      let across = vecmax(abs(v($g) - v($d)))
+    end
+    if vecmax(abs(v($d) - v($n))) > across
+      let across = vecmax(abs(v($d) - v($n)))
+    end
+    if across > peak
+      let peak = across
+    end
+    let k = k + 1
+  end
+  let s = s + 1
+end
+
+* add the comparator's input pair, whose gates are the plates
+let pair = vector(6)
+let pair[0] = vecmax(abs(v(xdut.topp) - v(xdut.xcmp.pre_n)))
+let pair[1] = vecmax(abs(v(xdut.topn) - v(xdut.xcmp.pre_p)))
+let pair[2] = vecmax(abs(v(xdut.xcmp.pre_n) - v(xdut.xcmp.ptail)))
+let pair[3] = vecmax(abs(v(xdut.xcmp.pre_p) - v(xdut.xcmp.ptail)))
+let pair[4] = vecmax(abs(v(xdut.topp) - v(xdut.xcmp.ptail)))
+let pair[5] = vecmax(abs(v(xdut.topn) - v(xdut.xcmp.ptail)))
+if vecmax(pair) > peak
+  let peak = vecmax(pair)
+end
+echo "peak_device_v = $&peak"
+quit
+.endc
+.end
