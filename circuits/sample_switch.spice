@@ -100,6 +100,18 @@ XMCAS gate VDDA cascode VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 XMDN cascode bottom_n pulldown VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDN2 pulldown sample_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* lift the cascode node while the gate is boosted
+* Left to the cascode alone, the node stops a threshold below VDDA, and with the input at VDDA the
+* cascode saw 1.79 V at ss, 1.32 V, -40 C. The lift's gate is the boosted node, so it holds the node
+* below the gate and can't feed the gate from VDDA at low inputs. Minimum width, because it fights the
+* pull-down until the gate has fallen.
+XMCL VDDA gate cascode cascode sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The lift has a p-well of its own on its source. On the substrate its gate would stand up to 1.9 V
+* above the bulk with the channel only at threshold. In the switch's well the cascode node falls
+* before that well does at the end of sampling and forward-biases the source junction, and a
+* held-plate run stopped in the well's diode.
+XISC cascode VDDA VSS isolbox w=3u l=3u
+
 * wire loads
 XCWG gate VSS cparasitic c=2f
 * shared n-well of the two PMOS on boost_top, about 1 fF, and its wire
