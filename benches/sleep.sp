@@ -3,7 +3,7 @@ Arecto sleep
 * sleep after each with the plates at rest and each top plate left on its
 * sample at a rail, the next conversion sampling the other rail, a reset while
 * asleep, and one more conversion. The draw from VDDA and VREF is taken late in
-* the first sleep.
+* the first sleep, after the inputs have moved.
 
 .include circuits/arecto_core.spice
 .include circuits/sample_switch.spice
@@ -18,8 +18,8 @@ Arecto sleep
 .param trelease={2*tclk}
 .param c1={2.5*tclk} c2={38.5*tclk} c3={56.5*tclk}
 .param treset={52*tclk} trelease2={54*tclk}
-.param tswap1={25*tclk} tswap2={55*tclk}
-.param tdraw1={c1+17*tclk} tdraw2={c2-tclk}
+.param tswap1={16*tclk} tswap2={55*tclk}
+.param tdraw1={22*tclk} tdraw2={c2-tclk}
 .param tend={c3+14*tclk}
 .csparam c1={c1} c2={c2} c3={c3} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
 
@@ -55,7 +55,9 @@ VSTART start 0 pwl(0 0 {c1-0.25*tclk} 0 {c1-0.25*tclk+1n} {vdd} {c1+0.75*tclk} {
 VGND ground 0 0
 
 * start from power-up, with reset holding the controller asleep
-.option xtrtol=7
+* ngspice's default gmin of 1 pS across every junction alone drew 12 pA
+* from each isolation box, so the sleep draw is taken with 1 fS.
+.option xtrtol=7 gmin=1e-15
 .tran 0.5n {tend} 0 2n uic
 
 .control

@@ -33,9 +33,10 @@ Operating point with the controller in d_cosim
 The converter's operating point failed after gmin and source stepping and
 left every node at NaN. The controller's outputs are undefined before Icarus
 has run, and the bistable cells (SR latch, clock gate, bootstrap) have no
-unique DC state. The deck starts from a power-up state with ``uic``; the
-reset and the dummy conversion that follows it settle every latch before the
-first measured conversion.
+unique DC state. The deck starts from a power-up state with ``uic``, and
+reset holds the controller asleep while every latch settles. The third
+release also ran a dummy conversion after reset, which the fourth dropped,
+because the switch now takes any plate level when sampling starts.
 
 Clock counted twice by the controller
 -------------------------------------
@@ -424,12 +425,101 @@ was still there, so it is a loss of charge from the held plates and not a
 Miller charge that returns at balance.
 
 The switches' share is the slope of the sampling pedestal, which the switch
-bench already measures at 0.04, 0.5 and 0.96 V. The model now takes these
-three held levels as a pedestal that is piecewise linear in the input.
-The comparator's share is not in any block run and is not in the model.
-It is about 1.4 mV at 118 mV and 3.4 mV at 820 mV, always toward zero, so
-mostly a gain, which SNDR does not see. Its cause inside the comparator has
-not been found.
+bench already measures at 0.04, 0.5 and 0.96 V. The model takes these three
+held levels as a pedestal that is piecewise linear in the input.
+
+The comparator's share was first read as a loss of charge. It is not. The
+comparator's input capacitance depends on its state. While sample is high
+the equalizer shorts the preamplifier outputs, and once it opens the
+preamplifier swings and its input capacitance changes, so the held
+difference reads up to 3.4 mV smaller at 820 mV (4.4 mV at typical with the
+fourth release's comparator). The charge comes back as the plates approach
+balance, where the decisions that set the code are taken. The settling
+bench, which samples mid-scale and steps away from balance, therefore read
+every step from a state that a conversion never decides in, and the model's
+gain came out 0.6 to 0.9 % high.
+
+Steps on the conversion's path
+------------------------------
+
+The model now takes its steps from the settling deck run with the inputs
+sampled 0.85 V apart, +0.85 V for the d = 1 steps and -0.85 V for the d = 0
+steps, so that every step moves toward balance as in a conversion
+(``params::nominal``, run ``steps``). The first cut read step 1 from the
+bench's base, 30 ns before the first step and after the equalizer had
+opened. The steps near balance then came out up to 0.9 % smaller than the
+outward ones, but their sum was short by the same 4.4 mV. On the model's
+eight agreement inputs at typical the codes differed from the transistors'
+at four inputs, one more than before. Step 1 now starts from the level
+that the switches held, the input span plus the switch bench's pedestals,
+so the sum of the steps reaches balance from the held charge. With the
+third release's circuit at typical the model's codes then differed from the
+transistors' at one input of eight, against three before (block runs and
+the model's eight inputs, compared with the transistor codes of the third
+release's run).
+
+Tail current in sleep
+---------------------
+
+The first comparator with a sleep switch at the top of its bias string and
+its bias node pulled to VSS still drew 0.66 nA at typical through the tail,
+because the mirror's bias sits only about 0.2 V above zero current. An NMOS
+in series with the tail, driven by a local sleep inverter, takes the
+comparator's sleep draw from 0.85 to 0.21 nA at typical.
+
+Step 7 with a divider of 8.8 MOhm
+---------------------------------
+
+At a quarter of its former current the divider's string is 8.8 MOhm, and
+its own capacitance set a slowest mode near 0.1 us at typical. The step 7
+plates' charge kicked the taps, and 0.079 LSB (typ), 0.145 LSB (slow_cold)
+and 0.014 LSB (fast_hot) of the step were still missing at the strobe,
+against 0.0007 LSB before. A 0.49 pF cap_cmim on each of the 3/4 and 1/4
+taps takes the errors to 0.053, 0.043 and 0.040 LSB. The reservoirs slow
+the taps' recovery after sleep, and a larger one (1 pF) would leave step 7
+of the first conversion after a sleep about 0.09 LSB small at slow_cold.
+
+Cascode of the gate pull-down at VDDA input
+-------------------------------------------
+
+With the input at VDDA at ss, 1.32 V, -40 C the cascode of the boosted
+gate's pull-down saw 1.79 V, because its source stops a threshold below
+VDDA while the gate stands near 2.4 V. Tying the cascode's source to the
+boost capacitor's bottom plate while sampling was rejected by analysis,
+because the cascode then turns on at low inputs and shorts the boost
+capacitor. A minimum NMOS from VDDA to the cascode node, gated by the
+boosted node, lifts that node to VDDA while sampling (1.393 V there). In the
+switch's isolated well its source junction forward-biased at the end of
+sampling, because the cascode node falls before the well, and a held-plate
+run stopped with a time step too small in the well's diode. The lift now has
+a p-well of its own tied to its source.
+
+Mid-level droop with the input at VDDA
+--------------------------------------
+
+With the input at VDDA at fast_hot a plate held at mid-level droops
+0.67 LSB over the hold, against 0.0015 LSB with the input at 0.96 V. The
+switch bench prints it as droop_mid_vdda_lsb. It comes from the PMOS helper
+across the switch, which sits at a gate-source voltage of zero during the
+hold once its source is at VDDA. Tied off in a deck that was not kept, it
+took the figure to 0.004 LSB but raised the Ron spread at fast_hot from 2.6
+to 7.2 %. The helper stays, because an input at VDDA is outside the full
+scale.
+
+Stress list of the switch bench
+-------------------------------
+
+The switch bench listed the upper gate pull-down's gate as sample_n, but
+it is driven by the late bottom-plate complement. The list now names
+bottom_n.
+
+Names with a dot in the sleep bench
+-----------------------------------
+
+The sleep bench's first run stopped in its stress loop with "side.: no
+such variable", because ngspice reads a dot after a variable's name as part
+of the name. The loop now keeps each side's path with its trailing dot in
+the variable's value.
 
 CI over its 30 minutes
 ----------------------

@@ -92,12 +92,13 @@ covers it.
        moves to 0.96 V. After release the boosted gate stands 2.07 V above
        the top plate at fast_hot.
      - serious
-     - Reset holds the controller at the start of cycle 2 with sample low and
-       the plates at rest. The conversion after release is a dummy that
-       brings both top plates to mid-level before sample first rises, and its
-       valid is suppressed.
-     - logic bench (mid-conversion reset case); converter bench starts from
-       reset with the dummy conversion
+     - Reset holds sample low and the plates at rest. Until the fourth
+       release the conversion after release was a dummy that brought both
+       top plates to mid-level. The fourth release dropped it (finding 19),
+       because the switch now takes any plate level from VSS to VDDA when
+       sampling starts (finding 16).
+     - logic bench (mid-conversion reset case); switch bench cases with the
+       plate at the other rail; sleep bench
    * - R2
      - A settling bench that steps each stage in one direction leaves the
        other direction's capacitors and drivers unchecked. Step 7 wired to the
@@ -259,3 +260,101 @@ change and found one minor fault.
        0.018 LSB.
      - row held_plate_bend, which a 3.5 ns early opening would fail at
        fast_hot
+
+Review of the third release and of the power-down plan
+------------------------------------------------------
+
+After the third release one review read the built design and ran short
+block benches and decks of its own at typ, slow_cold (also with VDDA at
+1.32 V) and fast_hot, and a second review worked the plan for power-down,
+lower static power and a safe input by hand. Findings 14 to 16 come from
+the first, 17 to 21 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - The same bottom-plate move gives a 0.6 to 0.9 % smaller top-plate
+       difference moving away from balance than toward it. The settling
+       bench, which fed the model's steps, samples mid-scale and steps
+       outward, so the model's gain sat 0.66 to 0.90 % high and agreement
+       held at 1 LSB only by where the codes rounded.
+     - serious (model rows)
+     - The model takes its steps from the settling deck run on the
+       conversion's path, sampled 0.85 V apart and stepped toward balance,
+       with step 1 taken from the level that the switches held. The settling
+       bench keeps the settling rows.
+     - agreement row and the agreement count (exact_codes, a stretch row of
+       seven of eight) of the converter at every corner
+   * - 15
+     - The 3.4 mV "loss" before the first strobe was recorded as a loss of
+       charge. It is the comparator's input capacitance changing once the
+       equalizer opens, and it returns at balance.
+     - minor
+     - The design notes and the error budget say so, and the model's path
+       run starts step 1 from the held level.
+     - design notes ("Model gain against the transistors", "Steps on the
+       conversion's path"); agreement row
+   * - 16
+     - With the input at 1.32 V at ss, 1.32 V, -40 C the gate pull-down's
+       cascode sees 1.79 V, over the kit's 1.65 V. No bench drove the input
+       past 0.96 V.
+     - serious
+     - A minimum NMOS gated by the boosted node lifts the cascode's source
+       to VDDA while sampling, in a p-well of its own. The switch bench
+       drives the input at VSS and VDDA and onto a plate held at the other
+       rail, and lists gate-to-bulk with the inversion argument. The
+       datasheet states the absolute input range.
+     - switch bench stress rows at every corner, and signoff/switch_stress.toml
+       at ss, 1.32 V, -40 C (peak 1.393 V drain-source); row
+       switch_stress_gate_bulk
+   * - 17
+     - At a quarter of its current with its gain kept, the preamplifier's
+       pole reaches 345 to 500 ns and a 4 LSB step at comparison 7 still
+       shows +0.74 LSB; with its loads kept, the latch's offset gives 9.9 mV.
+     - serious
+     - The loads stay at 1.36 MOhm, the tail drops to 0.22 uA (gain 4.1,
+       pole 30 ns at typ, 44 ns at slow_cold), and both latch NMOS pairs are
+       four times larger. The preamplifier and its bias draw 0.37 uW.
+     - row preamp_memory at every corner (benches/preamp_memory.sp); offset,
+       comparator_noise and held_plate_bend rows
+   * - 18
+     - A reset during a long sleep returns the plates to rest after they
+       have leaked, and lifts a top plate to about 1.77 V.
+     - serious
+     - Every path into sleep leaves the plates at rest. With start low on
+       the edge that raises valid, the plates rest on that edge, while the
+       switches are off, and each top plate goes back to its own sample.
+     - logic bench (plates at rest whenever sleep is high); planted case
+       sleep_plates; sleep bench at every corner (rows sleep_stress,
+       sleep_codes)
+   * - 19
+     - With the dummy conversion kept and the core asleep after reset, the
+       first start runs the dummy: busy rises and valid never does.
+     - serious
+     - The dummy conversion is gone. The first conversion after reset is a
+       real one.
+     - logic bench (reset, one start: busy falls and valid rises once with
+       the right code); sleep bench, whose first conversion follows reset
+   * - 20
+     - The bias settles with a time constant near 0.6 us at typ and 0.9 us
+       at slow_cold, so its current is still 7 to 19 % low at the first
+       strobe after wake-up.
+     - minor
+     - The requirement is the code. The wake-up bench compares the first
+       code after a sleep with the back-to-back code of the same input,
+       near full scale and near mid-scale.
+     - row wakeup_code at every corner
+   * - 21
+     - The plan's first power table (0.9 uW with a 0.1 uW comparator)
+       disagrees with its release-4 table (1.53 uW today).
+     - minor
+     - The plan is not the project's to edit. The datasheet and the README
+       give the power as measured, with its run.
+     - converter power rows; datasheet
