@@ -32,6 +32,7 @@ proc blocks::deck {bench header netlist} {
 
     set body [list [lindex $lines 0] ".include $header" ".include $netlist" ".include $kit"]
     foreach line [lrange $lines 1 end] {
+        set line [string map [list {$ROOT} $root] $line]
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
             set name [string tolower [file rootname [file tail $path]]]
             if {$name in $cells || $name eq "sg13g2_stdcell"} { continue }
@@ -39,7 +40,7 @@ proc blocks::deck {bench header netlist} {
                 set line ".include [file join $root $path]"
             }
         }
-        lappend body [string map [list {$ROOT} $root] $line]
+        lappend body $line
     }
     return [join $body \n]
 }

@@ -216,8 +216,9 @@ test deck-root {the project root replaces $ROOT} -body {
     set netlist [write_file cells.spice ".subckt comparator a b\n.ends\n"]
     set deck [blocks::deck benches/converter.sp /header.spice $netlist]
     list [string match {*$ROOT*} $deck] [string match "*$blocks::root/build/cosim/sar_cosim.vvp*" $deck] \
-        [string match "*.include $blocks::root/circuits/arecto_core.spice*" $deck]
-} -result {0 1 1}
+        [string match "*.include $blocks::root/circuits/arecto_core.spice*" $deck] \
+        [regexp -line "^\\.include $blocks::root/benches/converter_control\\.sp\$" $deck]
+} -result {0 1 1 1}
 
 test errors-found {error lines are found, a figure named error is not} -body {
     list [llength [blocks::errors "Error: unknown subckt\nerror_sum = 1\nTimestep too small at 1e-9\nmeas tran x find v(a) at=1 failed!\nok"]] \
