@@ -80,6 +80,14 @@ meas tran ivref avg i(vrefs) from=$&tdraw1 to=$&tdraw2
 let sleep_nw = -(supply*ivdda + reference*ivref)*1e9
 echo "sleep_nw = $&sleep_nw"
 
+* take the energy of one triggered conversion, from the edge that wakes the core to the end of valid
+let tfrom = c2
+let tto = c2 + 12*tclk
+meas tran qdda integ i(vdda) from=$&tfrom to=$&tto
+meas tran qref integ i(vrefs) from=$&tfrom to=$&tto
+let conversion_pj = -(supply*qdda + reference*qref)*1e12
+echo "conversion_pj = $&conversion_pj"
+
 * read each code in the middle of its valid pulse, against the rail it sampled
 let starts = vector(3)
 let starts[0] = c1
