@@ -24,9 +24,7 @@ module sar_control (
   logic       decision;
   logic       begin_conversion;
   logic       stop;
-  logic       rest;
   logic [2:0] step;
-  logic [7:0] pa_q, pb_q, na_q, nb_q;
   logic [7:0] code;
 
   // Read the comparator latch
@@ -36,8 +34,8 @@ module sar_control (
   // Take start and stop
   // A conversion begins on an edge that sees start high in cycle 11 or asleep, so a
   // start held high runs back to back. Start low on the edge that raises valid, or on
-  // the next one, puts the plates to rest and raises sleep on that edge. A start that
-  // comes and goes within cycles 0 to 9 is ignored.
+  // the next one, raises sleep on that edge. A start that comes and goes within
+  // cycles 0 to 9 is ignored.
   assign begin_conversion = start && (cycle == LAST_CYCLE);
   assign stop = !start && (cycle >= 4'd10);
 
@@ -76,53 +74,39 @@ module sar_control (
     else
       strobe_en <= (cycle >= 4'd1) && (cycle <= 4'd9);
 
-  // Flag the rest window
-  // The plates return to rest on the falling edge of cycle 0, half a cycle after the
-  // switches close. The flag forces the rest levels until the falling edge of cycle 1,
-  // after the plate flops have been cleared, so each control changes on one edge only.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)
-      rest <= 1'b0;
-    else
-      rest <= (cycle == 4'd0);
-
   // Move one step per cycle
-  // Cycle 2 moves step 1 (bit 0) and cycle 9 moves step 8 (bit 7). Every way into
-  // sleep clears the plates with the switches off, so each top plate returns to its
-  // own sample inside the rails before it can leak.
+  // Cycle 2 moves step 1 (bit 0) and cycle 9 moves step 8 (bit 7). The plates return
+  // to rest on the edge that raises valid, in every conversion, while the switches are
+  // off, so each top plate goes back to its own sample inside the rails. A reset at
+  // any time then finds the plates at rest or moves them with the switches off, and a
+  // conversion after sleep starts from the same state as one back to back.
   assign step = 3'(cycle - 4'd2);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      pa_q <= 8'h00;
-      pb_q <= 8'hff;
-      na_q <= 8'h00;
-      nb_q <= 8'hff;
-    end else if (cycle == 4'd0 || stop) begin
-      pa_q <= 8'h00;
-      pb_q <= 8'hff;
-      na_q <= 8'h00;
-      nb_q <= 8'hff;
+      pa <= 8'h00;
+      pb <= 8'hff;
+      na <= 8'h00;
+      nb <= 8'hff;
+    end else if (cycle >= 4'd10) begin
+      pa <= 8'h00;
+      pb <= 8'hff;
+      na <= 8'h00;
+      nb <= 8'hff;
     end else if (cycle >= 4'd2 && cycle <= 4'd9) begin
-      pa_q[step] <= decision;
-      nb_q[step] <= ~decision;
-      pb_q[step] <= decision;
-      na_q[step] <= ~decision;
+      pa[step] <= decision;
+      nb[step] <= ~decision;
+      pb[step] <= decision;
+      na[step] <= ~decision;
     end
 
-  // Gate the controls to rest
-  assign pa = pa_q & ~{8{rest}};
-  assign nb = nb_q | {8{rest}};
-  assign pb = pb_q | {8{rest}};
-  assign na = na_q & ~{8{rest}};
-
   // Decode the decisions
-  // pa_q holds d1 to d8 until the plates are cleared. The weights add up to
+  // pa holds d1 to d8 until the plates are cleared. The weights add up to
   // exactly 255, so overrange inputs saturate without a wrap.
-  assign code = (pa_q[0] ? 8'd128 : 8'd0) + (pa_q[1] ? 8'd56 : 8'd0)
-              + (pa_q[2] ? 8'd32 : 8'd0)  + (pa_q[3] ? 8'd16 : 8'd0)
-              + (pa_q[4] ? 8'd8 : 8'd0)   + (pa_q[5] ? 8'd8 : 8'd0)
-              + (pa_q[6] ? 8'd4 : 8'd0)   + (pa_q[7] ? 8'd2 : 8'd0)
+  assign code = (pa[0] ? 8'd128 : 8'd0) + (pa[1] ? 8'd56 : 8'd0)
+              + (pa[2] ? 8'd32 : 8'd0)  + (pa[3] ? 8'd16 : 8'd0)
+              + (pa[4] ? 8'd8 : 8'd0)   + (pa[5] ? 8'd8 : 8'd0)
+              + (pa[6] ? 8'd4 : 8'd0)   + (pa[7] ? 8'd2 : 8'd0)
               + {7'd0, decision};
 
   // Register the code

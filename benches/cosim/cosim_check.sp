@@ -196,7 +196,7 @@ CNB7 nb7 0 5f
 .meas tran second_start_cycles param='(t_second_sleep_fall-tfirst)/tclk'
 .meas tran back_to_back_cycles param='(t_third_valid-t_second_valid)/tclk'
 .meas tran busy_gap_cycles param='(t_third_busy_rise-t_second_busy_fall)/tclk'
-.meas tran rest_delay_cycles param='(t_third_rest_pa-t_third_sample_rise)/tclk'
+.meas tran rest_lead_cycles param='(t_third_sample_rise-t_third_rest_pa)/tclk'
 .meas tran awake_cycles param='(t_second_sleep_rise-t_second_sleep_fall)/tclk'
 .meas tran third_code param='(128*third7_v+64*third6_v+32*third5_v+16*third4_v+8*third3_v+4*third2_v+2*third1_v+third0_v)/vdd'
 

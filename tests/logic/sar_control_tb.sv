@@ -165,7 +165,6 @@ module sar_control_tb;
   int   flip_at = 0;
   int   unresolved_at = 0;
   logic unresolved_level = 1'b1;
-  logic settles = 1'b0;
   real  residue_seen [1:9];
   logic decision_seen [1:9];
 
@@ -174,10 +173,6 @@ module sar_control_tb;
     vinp = VREF / 2.0 + 0.5 * value * core.lsb_v;
     vinn = VREF / 2.0 - 0.5 * value * core.lsb_v;
   endtask
-
-  function automatic real top_difference();
-    return core.difference_v() / core.lsb_v;
-  endfunction
 
   // Restart the comparison count
   always @(negedge sample or negedge rst_n)
@@ -217,26 +212,21 @@ module sar_control_tb;
   int   cycle = 11;
   logic asleep = 1'b1;
   logic valid_due = 1'b0;
-  logic entered_sleep = 1'b0;
   logic checking = 1'b0;
 
   always @(posedge clk)
     if (rst_n === 1'b1) begin
       valid_due = (cycle == 10);
-      entered_sleep = 1'b0;
       if (cycle == 11) begin
         if (start === 1'b1) begin
           cycle = 0;
           asleep = 1'b0;
         end else begin
-          entered_sleep = !asleep;
           asleep = 1'b1;
         end
       end else begin
-        if (cycle == 10 && start !== 1'b1) begin
-          entered_sleep = 1'b1;
+        if (cycle == 10 && start !== 1'b1)
           asleep = 1'b1;
-        end
         cycle = cycle + 1;
       end
     end
@@ -245,7 +235,6 @@ module sar_control_tb;
     cycle = 11;
     asleep = 1'b1;
     valid_due = 1'b0;
-    entered_sleep = 1'b0;
   end
 
   // Watch every output bit for edges and glitches
@@ -325,7 +314,7 @@ module sar_control_tb;
         fail($sformatf("step %0d (d = %b) moved controls %h, expected %h", step, decision_seen[step], moved, expected_moved));
       else if ((({pa, pb, na, nb} ^ REST) & expected_moved) !== expected_moved)
         fail($sformatf("step %0d moved its controls towards rest", step));
-    end else if ((!rising && cycle == 0) || (rising && entered_sleep)) begin
+    end else if (rising && cycle == 11) begin
       if ({pa, pb, na, nb} !== REST)
         fail($sformatf("controls %h after the %s edge of cycle %0d, rest is %h", {pa, pb, na, nb}, edge_name,
                        cycle, REST));
@@ -333,9 +322,6 @@ module sar_control_tb;
       fail($sformatf("controls %h moved on the %s edge of cycle %0d", moved, edge_name, cycle));
     end
 
-    // Top plates at mid-level before the switches close
-    if (!rising && cycle == 11 && !asleep && settles && magnitude(top_difference()) > 1.0)
-      fail($sformatf("top-plate difference %.2f LSB before sampling", top_difference()));
   endfunction
 
   // Inspect the outputs 1 ns after every clock edge
@@ -357,6 +343,8 @@ module sar_control_tb;
           fail($sformatf("%s changed at %t, off the clock edge", output_name(index), changed_at[index]));
       if (sleep === 1'b1 && {pa, pb, na, nb} !== REST)
         fail($sformatf("controls %h while asleep, rest is %h", {pa, pb, na, nb}, REST));
+      if (sample === 1'b1 && {pa, pb, na, nb} !== REST)
+        fail($sformatf("controls %h while sampling, rest is %h", {pa, pb, na, nb}, REST));
       if (rst_n !== 1'b1)
         check_reset_values("reset held");
       else if (!reset_seen)
@@ -370,7 +358,7 @@ module sar_control_tb;
 
   // Wait for the switches to close, then set the input
   task automatic start_conversion(input real value, input int flip, input int unresolved, input logic level,
-                                  input logic in_range, input string label, output logic started);
+                                  input string label, output logic started);
     int edges;
     edges = 0;
     do begin
@@ -386,7 +374,6 @@ module sar_control_tb;
     flip_at = flip;
     unresolved_at = unresolved;
     unresolved_level = level;
-    settles = in_range;
   endtask
 
   // Convert one input and check its code
@@ -396,8 +383,7 @@ module sar_control_tb;
     int   edges;
     real  expected_residue;
     expected_residue = (flip > 0) ? ideal_residue(value, flip) : 0.0;
-    start_conversion(value, flip, unresolved, level,
-                     value > -128.0 && value < 128.0 && expected == ideal_code(value), label, started);
+    start_conversion(value, flip, unresolved, level, label, started);
     if (!started)
       return;
 
@@ -422,7 +408,7 @@ module sar_control_tb;
                            input string label);
     logic started;
     int   edges;
-    start_conversion(value, 0, 0, 1'b1, 1'b1, label, started);
+    start_conversion(value, 0, 0, 1'b1, label, started);
     if (!started)
       return;
     edges = 0;
@@ -486,7 +472,6 @@ module sar_control_tb;
     apply_input(value);
     flip_at = 0;
     unresolved_at = 0;
-    settles = value > -128.0 && value < 128.0;
     for (int edge_index = 0; edge_index < edges; edge_index++) begin
       @(negedge clk);
       if (valid === 1'b1) begin
@@ -635,6 +620,8 @@ module sar_control_tb;
     convert(100.25, 0, 0, 1'b0, 228, "second code after reset in cycle 6");
     interrupt(-120.75, 0, 600.0, 1, "reset in cycle 0");
     convert(12.25, 0, 0, 1'b0, 140, "first code after reset in cycle 0");
+    interrupt(127.75, 0, 200.0, 1, "reset early in cycle 0 after code 255");
+    convert(-127.25, 0, 0, 1'b0, 0, "first code after reset early in cycle 0");
     interrupt(64.75, 11, 100.0, 3, "reset in cycle 11");
     convert(-0.25, 0, 0, 1'b0, 127, "first code after reset in cycle 11");
     interrupt(-3.25, 2, 500.0, 1, "reset in cycle 2");
