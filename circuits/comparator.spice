@@ -7,7 +7,7 @@
 * sleep switch, off with SLEEP at VDD
 * Its on-resistance of some 10 kOhm is lost in the 10.8 MOhm string.
 XMSL rtop SLEEP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* four bars of 830 um, 3.3 MOhm each at 0.42 um effective width
+* four bars of 830 um, 2.7 MOhm each at 0.42 um effective width
 XRB1 rtop rb1 VSS rhigh w=0.5u l=830u
 XRB2 rb1 rb2 VSS rhigh w=0.5u l=830u
 XRB3 rb2 rb3 VSS rhigh w=0.5u l=830u

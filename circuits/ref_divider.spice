@@ -29,13 +29,14 @@ XR3B n3 VR1 VSS rhigh w=0.5u l=340u
 XR4A VR1 n4 VSS rhigh w=0.5u l=340u
 XR4B n4 VSS VSS rhigh w=0.5u l=340u
 
-* fractional tap reservoirs
+* fractional tap reservoir
 * At 8.8 MOhm the string's own capacitance sets a slowest mode near 0.1 us at
 * typical, and the step-7 plates' charge left 0.08 LSB (typ) to 0.14 LSB
-* (slow_cold) of the step still missing at the strobe. 0.49 pF on each tap
-* takes the kick down to about 6 mV at the tap, under 0.01 LSB at the plates.
-XCD3 VR3 VSS cap_cmim w=18u l=18u
-XCD1 VR1 VSS cap_cmim w=18u l=18u
+* (slow_cold) of the step missing at the strobe. The step-7 kick pulls the two
+* taps apart, so one capacitor between them holds it. Two to VSS held it as
+* well, but they loaded the taps' common mode, which then rose through the
+* first conversion after sleep and lifted both top plates by 7 mV.
+XCD VR3 VR1 cap_cmim w=12.7u l=12.7u
 
 * tap wiring, about 20 um of Metal2 each
 XCW3 VR3 VSS cparasitic c=3f

@@ -184,11 +184,13 @@ test model-droop-low {downward droop near the low rail lowers the plate nearest 
     convert droop_low $parameters {125.5 -125.5}
 } -result {254 1}
 
+# The plates rest at each valid, so every sampling starts from the previous held
+# difference: 31 % of 100.5 after reset, then 0.69 x 31.2 + 0.31 x 100.5, and so on.
 test model-tracking {a 10 MOhm switch leaves 69 % of the previous plate value} -body {
     set parameters [parameters_with slow_switch \
         {ron1_ohm 1e7 ron2_ohm 1e7 ron3_ohm 1e7 ron4_ohm 1e7 ron5_ohm 1e7}]
     convert slow_switch $parameters {100.5 100.5 -50.5 -50.5}
-} -result {159 159 112 111}
+} -result {159 181 148 126}
 
 # Noise
 set centres [lrepeat 400 0.5]
