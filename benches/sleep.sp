@@ -1,9 +1,11 @@
 Arecto sleep
-* Whole converter through sleep: a conversion of each input at the rails, a
-* sleep after each with the plates at rest and each top plate left on its
-* sample at a rail, the next conversion sampling the other rail, a reset while
-* asleep, and one more conversion. The draw from VDDA and VREF is taken late in
-* the first sleep, after the inputs have moved.
+* Whole converter through sleep and wake-up. A conversion of each input at the
+* rails, with a sleep after each that leaves each top plate on its sample at a
+* rail, so the next conversion samples the other rail. The draw is taken late
+* in the first sleep. Then a reset while asleep, and two inputs converted twice
+* each, first on waking and then back to back, so the codes can be compared.
+* Each of those inputs lies in the middle of a code at every locked corner,
+* so a difference is a real error.
 
 .include circuits/arecto_core.spice
 .include circuits/sample_switch.spice
@@ -12,16 +14,22 @@ Arecto sleep
 .include circuits/comparator.spice
 .include circuits/ref_divider.spice
 
-* timing: 1.2 MHz, rising edges at (n + 0.5) tclk
-* Conversion 1 starts at edge 2.5, 2 at 38.5 and 3 at 56.5; valid rises 11 cycles on.
+* timing: 1.2 MHz, rising edges at (n + 0.5) tclk, valid 11 cycles after each start
+* Conversions start at edges 2.5 and 30.5 (rails), 48.5 and 60.5 (input A), 80.5 and 92.5 (input B).
 .param tclk=833.333n
 .param trelease={2*tclk}
-.param c1={2.5*tclk} c2={38.5*tclk} c3={56.5*tclk}
-.param treset={52*tclk} trelease2={54*tclk}
-.param tswap1={16*tclk} tswap2={55*tclk}
-.param tdraw1={22*tclk} tdraw2={c2-tclk}
-.param tend={c3+14*tclk}
-.csparam c1={c1} c2={c2} c3={c3} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
+.param c1={2.5*tclk} c2={30.5*tclk} c3={48.5*tclk} c5={80.5*tclk}
+.param treset={44*tclk} trelease2={46*tclk}
+.param tswap1={15*tclk} tswap2={43*tclk} tswap3={73*tclk}
+.param tdraw1={19*tclk} tdraw2={c2-1.5*tclk}
+.param tend={c5+25*tclk}
+.csparam c1={c1} c2={c2} c3={c3} c5={c5} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
+
+* wake-up inputs: near full scale, then near mid-scale
+* Each is the middle of code 244 and of code 128 in the nominal model's DC ramp
+* at that locked corner, told apart by its supply. The gain differs by 1.5 %
+* between the corners, so no code near full scale is shared by all three.
+.param vda={vdd < 1.1 ? 0.8042 : (vdd > 1.3 ? 0.7933 : 0.7987)} vdb=0.0045
 
 * supplies: digital VDD for the kit cells, VDDA for the core
 VDD VDD 0 {vdd}
@@ -31,9 +39,11 @@ VDDA VDDA 0 {vdd}
 VREFS vrefs 0 {vref}
 RREF vrefs VREF 200
 
-* inputs at the rails through 1 kOhm with 1 pF at each pin, swapped in each sleep
-VINPS vinps 0 pwl(0 {vdd} {tswap1} {vdd} {tswap1+1n} 0 {tswap2} 0 {tswap2+1n} {vdd})
-VINNS vinns 0 pwl(0 0 {tswap1} 0 {tswap1+1n} {vdd} {tswap2} {vdd} {tswap2+1n} 0)
+* inputs through 1 kOhm with 1 pF at each pin, each changed while asleep
+VINPS vinps 0 pwl(0 {vdd} {tswap1} {vdd} {tswap1+1n} 0 {tswap2} 0 {tswap2+1n} {vref/2+vda/2}
++ {tswap3} {vref/2+vda/2} {tswap3+1n} {vref/2+vdb/2})
+VINNS vinns 0 pwl(0 0 {tswap1} 0 {tswap1+1n} {vdd} {tswap2} {vdd} {tswap2+1n} {vref/2-vda/2}
++ {tswap3} {vref/2-vda/2} {tswap3+1n} {vref/2-vdb/2})
 RINP vinps VINP 1k
 RINN vinns VINN 1k
 CINP VINP 0 1p
@@ -42,10 +52,11 @@ CINN VINN 0 1p
 * reset released on a falling clock edge, and pulsed while asleep
 VRST rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd} {treset} {vdd} {treset+1n} 0 {trelease2} 0 {trelease2+1n} {vdd})
 
-* start for one rising edge before each conversion
+* start for one rising edge before each rail conversion, and for two edges 12 cycles apart before each pair
 VSTART start 0 pwl(0 0 {c1-0.25*tclk} 0 {c1-0.25*tclk+1n} {vdd} {c1+0.75*tclk} {vdd} {c1+0.75*tclk+1n} 0
 + {c2-0.25*tclk} 0 {c2-0.25*tclk+1n} {vdd} {c2+0.75*tclk} {vdd} {c2+0.75*tclk+1n} 0
-+ {c3-0.25*tclk} 0 {c3-0.25*tclk+1n} {vdd} {c3+0.75*tclk} {vdd} {c3+0.75*tclk+1n} 0)
++ {c3-0.25*tclk} 0 {c3-0.25*tclk+1n} {vdd} {c3+12.75*tclk} {vdd} {c3+12.75*tclk+1n} 0
++ {c5-0.25*tclk} 0 {c5-0.25*tclk+1n} {vdd} {c5+12.75*tclk} {vdd} {c5+12.75*tclk+1n} 0)
 
 * controller in Icarus, with the core and its kit cells
 .model control d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/sar_cosim.vvp"]
@@ -88,17 +99,17 @@ meas tran qref integ i(vrefs) from=$&tfrom to=$&tto
 let conversion_pj = -(supply*qdda + reference*qref)*1e12
 echo "conversion_pj = $&conversion_pj"
 
-* read each code in the middle of its valid pulse, against the rail it sampled
-let starts = vector(3)
+* read each code in the middle of its valid pulse
+let starts = vector(6)
 let starts[0] = c1
 let starts[1] = c2
 let starts[2] = c3
-let expected = vector(3)
-let expected[0] = 255
-let expected[1] = 0
-let expected[2] = 255
+let starts[3] = c3 + 12*tclk
+let starts[4] = c5
+let starts[5] = c5 + 12*tclk
+let codes = vector(6)
 let k = 0
-repeat 3
+repeat 6
   let t = starts[k] + 11.5*tclk
   let code = 0
   let weight = 128
@@ -109,11 +120,22 @@ repeat 3
     end
     let weight = weight/2
   end
-  let miss = abs(code - expected[k])
+  let codes[k] = code
   echo "code = $&code"
-  echo "code_error = $&miss"
   let k = k + 1
 end
+
+* compare the rail conversions with 255 and 0
+let miss = abs(codes[0] - 255)
+echo "code_error = $&miss"
+let miss = abs(codes[1] - 0)
+echo "code_error = $&miss"
+
+* compare each code on waking with the back-to-back code of the same input
+let difference = abs(codes[2] - codes[3])
+echo "wake_difference_lsb = $&difference"
+let difference = abs(codes[4] - codes[5])
+echo "wake_difference_lsb = $&difference"
 
 * find how far either top plate went past the rails
 let over = vecmax(v(xdut.topp)) - supply

@@ -37,9 +37,12 @@ XCW out VSS cparasitic c=0.5f
 * Step 8: NMOS pair to the 1/4 tap and to VSS, with a local complement.
 * A PMOS can't pass the 1/4 tap, so both switches are NMOS.
 .subckt cdac_driver_lsb CTRL PLATE VR1 VDDA VSS
-* local complement, minimum size
-XMIP ctrl_n CTRL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIN ctrl_n CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* local complement
+* Minimum size, because it drives one gate, and one of its pair leaks from
+* VDDA through every sleep. At 1 um and 0.5 um the four complements drew
+* 0.17 nA at typical while asleep.
+XMIP ctrl_n CTRL VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIN ctrl_n CTRL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * high level, passes 1/4 VREF with Vgs near VDD
 XMH out ctrl_n VR1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * low level

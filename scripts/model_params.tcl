@@ -16,21 +16,26 @@ namespace eval params {
 # The bench moves pa and nb first (d = 1, the difference falls), then pb and na
 # (d = 0, it rises). A residue is the difference at the strobe less its settled
 # value. A step that moves the wrong way is kept with its sign for the model.
-# Given held levels (up, down), step 1 starts from them instead of the bench's
-# base, which it reads after the comparator has taken its share of the charge.
+# Given held levels (up, down), every size and residue of a direction is scaled
+# by its held level over the bench's base. The base is read after the
+# comparator's input capacitance has changed with its state, which reads every
+# later difference short by the same share, and the share returns at balance.
 proc params::settling {log {held {}}} {
     set values [measure::read_values $log]
     set found [dict create]
     foreach direction {up down} decision {1 0} sign {-1 1} {
+        set previous [measure::pick $values base_$direction]
+        set scale 1.0
         if {[dict exists $held $direction]} {
-            set previous [dict get $held $direction]
-        } else {
-            set previous [measure::pick $values base_$direction]
+            if {$previous == 0} {
+                error "the settling bench's base_$direction is zero, so no scale to its held level"
+            }
+            set scale [expr {[dict get $held $direction] / $previous}]
         }
         for {set step 1} {$step <= 8} {incr step} {
             lassign [measure::pick $values [list strobe_$direction$step final_$direction$step]] strobe final
-            dict set found step${step}_d${decision}_v [expr {$sign * ($final - $previous)}]
-            dict set found residue${step}_d${decision}_v [expr {$strobe - $final}]
+            dict set found step${step}_d${decision}_v [expr {$scale * $sign * ($final - $previous)}]
+            dict set found residue${step}_d${decision}_v [expr {$scale * ($strobe - $final)}]
             set previous $final
         }
     }

@@ -54,11 +54,17 @@ test settling-missing {a log without a final value fails} -body {
 } -returnCodes error -match glob -result {no value for final_down5}
 
 # Conversion path
-test settling-held {given held levels, step 1 starts from them and the later steps are unchanged} -body {
+test settling-held {given held levels, each direction's sizes and residues scale by held over base} -body {
     set found [params::settling [write_file settling.log [settling_log]] {up 0.905 down -0.903}]
-    list [near [dict get $found step1_d1_v] 0.405] [near [dict get $found step1_d0_v] 0.403] \
-        [near [dict get $found step2_d1_v] 0.2]
-} -result {1 1 1}
+    list [near [dict get $found step1_d1_v] [expr {0.4 * 0.905 / 0.9}]] \
+        [near [dict get $found step1_d0_v] [expr {0.4 * 0.903 / 0.9}]] \
+        [near [dict get $found step8_d1_v] [expr {0.4 / 128 * 0.905 / 0.9}]] \
+        [near [dict get $found residue3_d1_v] [expr {-0.001 * 0.905 / 0.9}]]
+} -result {1 1 1 1}
+
+test settling-held-zero {a zero base can't be scaled to a held level} -body {
+    params::settling [write_file settling.log [string map {"base_up = 0.9" "base_up = 0"} [settling_log]]] {up 0.905 down -0.903}
+} -returnCodes error -match glob -result {*base_up is zero*}
 
 test pedestal-points {the pedestal passes through its three levels and between them on a line} -body {
     set values {pedestal_low_v -0.001 pedestal_mid_v -0.002 pedestal_high_v -0.004}

@@ -150,18 +150,21 @@ gate (sg13g2_lgcp_1), so it can't glitch.
 
 | Cycle | Action |
 | --- | --- |
-| 0 | the rising edge that sees `start` high while idle lowers `sleep` and raises `sample` and `busy`; the plates return to rest on the falling edge |
+| 0 | the rising edge that sees `start` high while idle lowers `sleep` and raises `sample` and `busy`; the plates are at rest |
 | 2 | `sample` falls on the rising edge; first strobe in the low half (d1) |
 | 3 to 10 | step k = cycle - 2 moves by d(k) on the rising edge; strobe in the low half |
-| 11 | code on `data`, `valid` high for one cycle, `busy` low |
+| 11 | code on `data`, `valid` high for one cycle, `busy` low; the plates return to rest on the edge that raises `valid`, with the switches off |
 
 The code is 128 d1 + 56 d2 + 32 d3 + 16 d4 + 8 d5 + 8 d6 + 4 d7 + 2 d8 + d9.
 With `start` held high, conversions run back to back at 100 kS/s. If `start`
-is low on the edge that raises `valid`, or on the edge after it, the plates
-return to rest and `sleep` rises on that edge, with the switches off. A start
-seen in cycles 0 to 9 is ignored. While `rst_n` is low, `sleep` is high,
-`sample` is low and the plates rest, and the first conversion after reset
-gives a valid code. A stopped clock while asleep holds every output.
+is low on the edge that raises `valid`, or on the edge after it, `sleep`
+rises on that edge. A start seen in cycles 0 to 9 is ignored, and a start seen
+only on the edge that raises `valid` keeps the core awake for one more cycle.
+While `rst_n` is low, `sleep` is high, `sample` is low and the plates rest, and
+the first conversion after reset gives a valid code. A reset in the low half
+of a strobe cycle raises `sleep` while the clock gate still holds that strobe
+high until the next rising edge; the decision is dropped. A stopped clock
+while asleep holds every output.
 
 ## Benches
 
