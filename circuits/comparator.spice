@@ -67,13 +67,21 @@ XMEQ pre_p sample_n pre_n VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 XM0 tail STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch input pair on the preamplifier outputs
-* 2 um2 a device, four times the old area, halves the latch's own offset, so
-* behind a gain of 4.1 it adds about 2.2 mV to the pair's 5.5 mV
-XM1 xp pre_p tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2 xn pre_n tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5 um2 a device. At 2 um2 its gate charge kicked the preamplifier outputs
+* 0.65 V above VDDA at the end of each strobe, into the equalizer's drain
+* junction, and 1.82 V stood across the preamplifier pair with a plate at VSS.
+XM1 xp pre_p tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 xn pre_n tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hold the preamplifier outputs against the latch's kick
+* About 10 fF each keeps them within 0.1 V of VDDA at the end of a strobe. The
+* smaller latch pair takes about as much gate capacitance off, so the pole
+* stays near 30 ns.
+XCKP pre_p VSS cap_cmim w=2.6u l=2.6u
+XCKN pre_n VSS cap_cmim w=2.6u l=2.6u
 
 * regenerative NMOS pair
-* 2 um2 a device, for the same reason as the input pair
+* 2 um2 a device, four times the first latch's area, halves its offset, so
+* behind a gain of 4.1 the latch adds about 3.4 mV to the pair's 5.5 mV
 XM3 lp ln xp VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 ln lp xn VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
