@@ -479,6 +479,21 @@ taps takes the errors to 0.053, 0.043 and 0.040 LSB. The reservoirs slow
 the taps' recovery after sleep, and a larger one (1 pF) would leave step 7
 of the first conversion after a sleep about 0.09 LSB small at slow_cold.
 
+Latch kick on the preamplifier outputs
+--------------------------------------
+
+The sleep bench's first run at typical read 1.82 V across the preamplifier's
+input pair, over the kit's 1.65 V. The preamplifier outputs rose to 1.85 V at
+the end of each strobe, 0.65 V above VDDA, where the equalizer's drain
+junction clamped them. The latch input pair had been made four times larger
+for its offset at the lower preamplifier current, and as the latch resets,
+its tail rises and the pair's gate charge kicks the high-impedance outputs
+up. With a plate at VSS the pair then saw the whole kick. The latch input
+pair is back at 0.5 um2 a device, the regenerative pair keeps its 2 um2, and
+about 10 fF of cap_cmim on each output holds them within 0.1 V of VDDA
+(preamp_memory bench with the outputs' peak printed, not kept: 1.28 V at
+typical, 1.14 V at slow_cold and 1.42 V at fast_hot).
+
 Cascode of the gate pull-down at VDDA input
 -------------------------------------------
 
