@@ -8,11 +8,13 @@ Arecto bootstrapped sampling switch
 .param r0={tlead} r1={r0+tconv} r2={r1+tconv} r3={r2+tconv} r4={r3+tconv}
 .param r5={r4+tconv} r6={r5+tconv} r7={r6+tconv} r8={r7+tconv} r9={r8+tconv}
 .param r10={r9+tconv} r11={r10+tconv} r12={r11+tconv} r13={r12+tconv}
+.param r14={r13+tconv} r15={r14+tconv} r16={r15+tconv}
 .param f0={r0+thigh} f1={r1+thigh} f2={r2+thigh} f3={r3+thigh} f4={r4+thigh}
 .param f5={r5+thigh} f6={r6+thigh} f7={r7+thigh} f8={r8+thigh} f9={r9+thigh}
 .param f10={r10+thigh} f11={r11+thigh} f12={r12+thigh} f13={r13+thigh}
+.param f14={r14+thigh} f15={r15+thigh} f16={r16+thigh}
 .param thold=8.3u
-.param tstop={f13+thold+100n}
+.param tstop={f16+thold+100n}
 .csparam r1={r1} r2={r2} r5={r5} r6={r6} r7={r7} f0={f0} f1={f1} f8={f8} f9={f9} f13={f13}
 .csparam thold={thold} tstop={tstop}
 
@@ -39,8 +41,9 @@ XCWR2 VR2 VSS cparasitic c=5f
 * input through 1 kOhm, 1 pF at the pin
 * Sequence: 0.04, 0.96, 0.04, then 0.96 and 0.04 onto a top plate kicked to the opposite rail, then 0.25,
 * 0.5, 0.75, and twice 0.5 held while the input stands at 0.04 and then at 0.96. Past the full-scale range
-* follow VSS, VDDA onto the plate held at VSS, VSS onto the plate held at VDDA, and 0.5 held with the input
-* at VDDA. The input steps 5 ns before a sample wherever the hold before it is measured up to that sample.
+* follow VSS, VDDA onto the plate held at VSS, VSS onto the plate held at VDDA, 0.5 held with the input
+* at VDDA, VDDA twice, so the second lands on a plate held at VDDA, and VDDA less 0.1 V onto that plate.
+* The input steps 5 ns before a sample wherever the hold before it is measured up to that sample.
 VINS vins 0 pwl(0 {vlow}
 + {f0+tmove} {vlow} {f0+tmove+1n} {vhigh}
 + {f1+tmove} {vhigh} {f1+tmove+1n} {vlow}
@@ -57,7 +60,8 @@ VINS vins 0 pwl(0 {vlow}
 + {f10+tmove} 0 {f10+tmove+1n} {vdd}
 + {f11+tmove} {vdd} {f11+tmove+1n} 0
 + {f12+tmove} 0 {f12+tmove+1n} 0.5
-+ {f13+tmove} 0.5 {f13+tmove+1n} {vdd})
++ {f13+tmove} 0.5 {f13+tmove+1n} {vdd}
++ {f15+tmove} {vdd} {f15+tmove+1n} {vdd-0.1})
 RIN vins VIN 1k
 CIN VIN 0 1p
 
@@ -76,7 +80,10 @@ VSMP sample_drive 0 pwl(0 0
 + {r10} 0 {r10+1n} {vdd} {f10} {vdd} {f10+1n} 0
 + {r11} 0 {r11+1n} {vdd} {f11} {vdd} {f11+1n} 0
 + {r12} 0 {r12+1n} {vdd} {f12} {vdd} {f12+1n} 0
-+ {r13} 0 {r13+1n} {vdd} {f13} {vdd} {f13+1n} 0)
++ {r13} 0 {r13+1n} {vdd} {f13} {vdd} {f13+1n} 0
++ {r14} 0 {r14+1n} {vdd} {f14} {vdd} {f14+1n} 0
++ {r15} 0 {r15+1n} {vdd} {f15} {vdd} {f15+1n} 0
++ {r16} 0 {r16+1n} {vdd} {f16} {vdd} {f16+1n} 0)
 XBSMP SAMPLE sample_drive VDD 0 sg13g2_buf_1
 
 * switch under test
@@ -107,7 +114,7 @@ ITEST 0 VOUT pwl(0 0
 .control
 save v(vin) v(vout) v(sample) v(vdda) v(vss) v(xdut.sample_n) v(xdut.gate) v(xdut.boost_top)
 + v(xdut.boost_bottom) v(xdut.pgate) v(xdut.cascode) v(xdut.gate_outer) v(xdut.well) v(xdut.tee) v(xdut.charge)
-+ v(xdut.pulldown) v(xdut.bottom_n) v(xdut.mid_n) v(vr2)
++ v(xdut.pulldown) v(xdut.bottom_n) v(xdut.mid_n) v(xdut.mid_tie) v(vr2)
 tran 1n $&tstop 0 10n
 
 * measure Ron at 0.04, 0.25, 0.5, 0.75 and 0.96 V
@@ -173,7 +180,8 @@ let droop = abs(vlate_mid_high - vheld_mid_high) / lsb
 echo "droop_mid_lsb = $&droop"
 
 * measure hold droop of a plate at mid-level, input at VDDA
-* The input is then outside the full-scale range, so this figure has no limit.
+* The input is then outside the full-scale range, so this figure has no limit. Most of the droop is the
+* PMOS helper's leakage at zero gate-source voltage.
 let t1 = $&f13 + 20n
 let t2 = t1 + thold
 meas tran vheld_mid_vdda find v(vout) at=$&t1
@@ -182,26 +190,26 @@ let droop = abs(vlate_mid_vdda - vheld_mid_vdda) / lsb
 echo "droop_mid_vdda_lsb = $&droop"
 
 * find peak terminal voltages over every device
-* Entries in cell order: the three inverters, outer and inner switch, mid-level tie, helper, well tie
-* and pull-down, the two precharge devices, bottom plate, tie, input, the three on the tie gate,
+* Entries in cell order: the three inverters, outer and inner switch, mid-level cascode and tie, helper,
+* well tie and pull-down, the two precharge devices, bottom plate, tie, input, the three on the tie gate,
 * cascode, the two pull-downs and the cascode lift.
 set gates   = ( sample sample sample sample sample sample
-+ xdut.gate_outer xdut.gate xdut.mid_n xdut.sample_n xdut.gate xdut.mid_n
++ xdut.gate_outer xdut.gate vdda xdut.mid_n xdut.sample_n xdut.gate xdut.mid_n
 + sample xdut.gate xdut.bottom_n xdut.pgate xdut.gate xdut.gate sample sample
 + vdda xdut.bottom_n xdut.sample_n xdut.gate )
 set drains  = ( xdut.sample_n xdut.sample_n xdut.bottom_n xdut.bottom_n xdut.mid_n xdut.mid_n
-+ xdut.tee vout xdut.tee vout xdut.well xdut.well
++ xdut.tee vout xdut.tee xdut.mid_tie vout xdut.well xdut.well
 + xdut.charge xdut.charge xdut.boost_bottom xdut.gate xdut.boost_bottom xdut.pgate xdut.pgate xdut.pgate
 + xdut.gate xdut.cascode xdut.pulldown vdda )
 set sources = ( vss vdda vss vdda vss vdda
-+ vin xdut.tee vr2 vin vin vss
++ vin xdut.tee xdut.mid_tie vr2 vin vin vss
 + vdda xdut.boost_top vss xdut.boost_top vin xdut.boost_bottom xdut.boost_bottom vdda
 + xdut.cascode xdut.pulldown vss xdut.cascode )
 let peak_gs = 0
 let peak_gd = 0
 let peak_ds = 0
 let k = 1
-repeat 24
+repeat 25
   let gs = vecmax(abs(v($gates[$&k]) - v($sources[$&k])))
   let gd = vecmax(abs(v($gates[$&k]) - v($drains[$&k])))
   let ds = vecmax(abs(v($drains[$&k]) - v($sources[$&k])))
@@ -224,15 +232,18 @@ echo "peak_vds_v = $&peak_ds"
 * The input device and the tie-gate device sit on VSS, so their gates reach VDDA plus the boost above
 * the bulk. An inverted channel holds the oxide at the gate-source and gate-drain voltages checked above,
 * so the limit applies to gate-bulk only while the channel is not inverted. A channel counts as inverted
-* while the gate stands 0.8 V above the lower of source and drain, above the highest sg13_lv NMOS
-* threshold seen (0.67 V at ss, -40 C, L = 0.13 um, 1.32 V source-bulk).
+* while the gate stands 0.8 V above the lower of source and drain. The highest extrapolated threshold
+* (maximum gm at 50 mV drain-source) of sg13_lv NMOS at L = 0.13 um is 0.787 V, at ss, -40 C and
+* 1.32 V source-bulk.
 set boosted_gates   = ( xdut.gate_outer xdut.gate xdut.gate xdut.gate xdut.gate xdut.gate )
 set boosted_drains  = ( xdut.tee vout xdut.well xdut.boost_bottom xdut.pgate vdda )
 set boosted_sources = ( vin xdut.tee vin vin xdut.boost_bottom xdut.cascode )
 set boosted_bulks   = ( xdut.well xdut.well xdut.well vss vss xdut.cascode )
 let inversion = 0.8
+let oxide_limit = 1.65
 let peak_gb = 0
 let peak_gb_off = 0
+let least_drive = 10
 let k = 1
 repeat 6
   let gate = v($boosted_gates[$&k])
@@ -249,10 +260,19 @@ repeat 6
   if gb_off > peak_gb_off
     let peak_gb_off = gb_off
   end
+  let stressed = gate_bulk gt oxide_limit
+  let drive = vecmin((gate - lower) * stressed + 10 * (1 - stressed))
+  if drive < least_drive
+    let least_drive = drive
+  end
   let k = k + 1
 end
 echo "peak_vgb_v = $&peak_gb"
 echo "peak_vgb_off_v = $&peak_gb_off"
+
+* find the least gate drive while gate-bulk is over 1.65 V
+* This is the inversion margin behind the figure above. It reads 10 V when gate-bulk never passes 1.65 V.
+echo "stressed_gate_drive_v = $&least_drive"
 .endc
 
 .end

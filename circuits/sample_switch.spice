@@ -41,10 +41,17 @@ XMS VOUT gate tee well sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u 
 * input instead of through the inner half onto the plate. It took about 4 mV off the common-mode
 * glitch on the core's plates at the end of sampling at fast_hot.
 XRGO gate gate_outer VSS rhigh w=0.5u l=10u
-* minimum width, it carries only the outer half's leakage
-XMMID tee mid_n VMID VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* cascode the mid-level tie
+* With the input and the plate both at VDDA, both halves stay off while the gate rises, and the gate
+* and the rising well couple the floating middle node up to 1.70 V at ss, 1.32 V, -40 C. The tie's
+* gate is then at VSS, so the cascode on VDDA takes the excess. Minimum size, because the tie carries
+* only leakage.
+XMMC tee VDDA mid_tie VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMID mid_tie mid_n VMID VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * PMOS helper across both halves for the top of the range, where the boosted gate-source voltage is lowest.
-* Narrow and long, because a stronger helper pulls Ron at 0.96 V below Ron at 0.04 V.
+* Narrow and long, because a stronger helper pulls Ron at 0.96 V below Ron at 0.04 V. With the input at
+* VDDA it holds at zero gate-source voltage and leaks about 230 pA onto the plate at fast_hot, which moves
+* a plate held at mid-level by 0.67 LSB over the hold. A stack of two only halves that.
 XMHP VOUT sample_n VIN VDDA sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * tie the well to the input while sampling, to VSS while holding
@@ -81,7 +88,7 @@ XMBOT boost_bottom bottom_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p 
 * 0.5 um boosts the gate to 90 % within 0.6 ns at slow_cold
 XMTIE gate pgate boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Weak input device: the bottom plate rises only once the top plate has begun to track, which keeps
-* the gate within 1.35 V of a top plate held at the other rail.
+* the gate within 1.42 V of a top plate held at the other rail (ss, 1.32 V, -40 C).
 XMIN boost_bottom gate VIN VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * tie the gate of the tie device to the bottom plate
@@ -91,9 +98,10 @@ XMPS pgate SAMPLE boost_bottom VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 XMPU pgate SAMPLE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pull the gate down while sample is low
-* The cascode holds the pull-down's drain below VDDA, because the gate reaches 2 V while sampling at fast_hot.
+* The cascode holds the pull-down's drain below VDDA, because the gate reaches 2.3 V while sampling at fast_hot.
 * The pull-down is a stacked pair, because a single device leaked 0.8 nA off the gate at fast_hot and
-* the gate sagged 50 mV over the sampling phase. 0.6 um each takes the gate below 0.1 V within 0.65 ns.
+* the gate sagged 50 mV over the sampling phase. 0.6 um each takes the gate below 0.1 V within 0.75 ns
+* at slow_cold.
 XMCAS gate VDDA cascode VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The upper device waits for the late bottom-plate complement. On sample_n it pulled the cascode node
 * down while the gate still stood at 2.08 V, and the cascode saw 1.66 V at ss, 1.32 V, -40 C.
@@ -106,7 +114,7 @@ XMDN2 pulldown sample_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p 
 * below the gate and can't feed the gate from VDDA at low inputs. Minimum width, because it fights the
 * pull-down until the gate has fallen.
 XMCL VDDA gate cascode cascode sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* The lift has a p-well of its own on its source. On the substrate its gate would stand up to 1.9 V
+* The lift has a p-well of its own on its source. On the substrate its gate would stand up to 2.12 V
 * above the bulk with the channel only at threshold. In the switch's well the cascode node falls
 * before that well does at the end of sampling and forward-biases the source junction, and a
 * held-plate run stopped in the well's diode.
@@ -120,4 +128,5 @@ XCWT boost_top VSS cparasitic c=2f
 XCWB boost_bottom VSS cparasitic c=5f
 XCWW well VSS cparasitic c=1f
 XCWM tee VSS cparasitic c=0.5f
+XCWMT mid_tie VSS cparasitic c=0.2f
 .ends sample_switch
