@@ -128,5 +128,7 @@ XCWT boost_top VSS cparasitic c=2f
 XCWB boost_bottom VSS cparasitic c=5f
 XCWW well VSS cparasitic c=1f
 XCWM tee VSS cparasitic c=0.5f
+* Without this load the held-plate run at fast_hot stopped with a time step too small in the isolation
+* box at a quiet instant.
 XCWMT mid_tie VSS cparasitic c=0.2f
 .ends sample_switch
