@@ -79,7 +79,7 @@ save i(vdda) i(vrefs) v(vdda) v(ground) v(sample) v(xdut.vr2) v(valid) v(vinp) v
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xdut.topp) v(xdut.topn) v(xdut.xcmp.ptail) v(xdut.xcmp.pre_p) v(xdut.xcmp.pre_n)
 foreach side $sides
-  foreach node sample_n bottom_n mid_n gate gate_outer tee well charge boost_top boost_bottom pgate cascode pulldown
+  foreach node sample_n bottom_n mid_n mid_tie gate gate_outer tee well charge boost_top boost_bottom pgate cascode pulldown
     save v($side$node)
   end
 end
@@ -158,19 +158,19 @@ echo "plate_under_v = $&under"
 echo "plate_excursion_v = $&excursion"
 
 * find the largest voltage across any device of both sampling switches and the comparator's input pair
-* Entries in cell order: the three inverters, outer and inner switch, mid-level tie, helper, well tie
-* and pull-down, the two precharge devices, bottom plate, tie, input, the three on the tie gate,
-* cascode, the two pull-downs and the cascode lift.
+* Entries in cell order: the three inverters, outer and inner switch, mid-level cascode and tie,
+* helper, well tie and pull-down, the two precharge devices, bottom plate, tie, input, the three on
+* the tie gate, cascode, the two pull-downs and the cascode lift.
 set gates   = ( sample sample sample sample sample sample
-+ gate_outer gate mid_n sample_n gate mid_n
++ gate_outer gate vdda mid_n sample_n gate mid_n
 + sample gate bottom_n pgate gate gate sample sample
-+ vdda sample_n sample_n gate )
++ vdda bottom_n sample_n gate )
 set drains  = ( sample_n sample_n bottom_n bottom_n mid_n mid_n
-+ tee plate tee plate well well
++ tee plate tee mid_tie plate well well
 + charge charge boost_bottom gate boost_bottom pgate pgate pgate
 + gate cascode pulldown vdda )
 set sources = ( ground vdda ground vdda ground vdda
-+ input tee vr2 input input ground
++ input tee mid_tie vr2 input input ground
 + vdda boost_top ground boost_top input boost_bottom boost_bottom vdda
 + cascode pulldown ground cascode )
 * Names without a path are the core's own nodes, named as the switch's ports.
@@ -178,7 +178,7 @@ let peak = 0
 let s = 1
 foreach side $sides
   let k = 1
-  repeat 24
+  repeat 25
     set g = $gates[$&k]
     set d = $drains[$&k]
     set n = $sources[$&k]
