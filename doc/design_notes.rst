@@ -528,6 +528,31 @@ The switch bench listed the upper gate pull-down's gate as sample_n, but
 it is driven by the late bottom-plate complement. The list now names
 bottom_n.
 
+Sleep draw
+----------
+
+The project holds the draw from VDDA and VREF while asleep to 1 nW at
+typical. It is not met. Each figure below is from the sleep bench at
+typical (schematic, extracted array).
+
+1. The first cut, with the comparator's tail switch and the divider's sleep
+   switch, read 1.93 nW. The inputs stepped between the rails inside the
+   measuring window, and ngspice's default gmin of 1 pS across every
+   junction added about 12 pA at each isolation box. With the inputs moved
+   before the window and gmin at 1 fS the same circuit reads 1.43 nW:
+   0.89 nA from VDDA and 0.36 nA from VREF.
+2. The step-8 drivers' local complements were 1 um and 0.5 um wide and drew
+   0.17 nA between them. They are now at minimum size.
+
+What is left is the leakage of devices that hold state through sleep. Each
+sampling switch draws about 0.24 nA from VDDA at typical, spread over its
+inverters, the precharge path and the gate pull-down (about 50 pA in the
+late bottom-plate complement alone, whose 1 um channel leaks more than a
+short one in this kit). The comparator draws 0.22 nA and the main plate
+drivers 0.27 nA from VREF. Cutting these needs longer or stacked devices in
+blocks whose timing the stress rows depend on, so it is left for the next
+release, and the row stays on the pending list.
+
 Names with a dot in the sleep bench
 -----------------------------------
 
