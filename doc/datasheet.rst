@@ -67,6 +67,10 @@ The analog core ``arecto_core``:
    * - strobe
      - input
      - high to evaluate, from the kit clock gate
+   * - sleep
+     - input
+     - high to power down: the preamplifier, its bias and the divider carry no
+       current; from a kit buffer
    * - pa0..pa7, nb0..nb7
      - input
      - half-caps moved by d = 1, pa rests low and nb high
@@ -90,7 +94,11 @@ The controller ``sar_control``:
      - 1.2 MHz conversion clock
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low; the core is asleep while it is low
+   * - start
+     - input
+     - sampled on the rising edge; high on an edge while idle begins a
+       conversion, held high gives conversions back to back
    * - comp_p, comp_n
      - input
      - decision from the core
@@ -106,6 +114,12 @@ The controller ``sar_control``:
    * - valid
      - output
      - high for one cycle with each new code
+   * - sleep
+     - output
+     - high whenever no conversion runs, and after reset; to the core's sleep
+   * - busy
+     - output
+     - high from the edge that takes start to the edge that raises valid
 
 Timing
 ------
@@ -116,17 +130,40 @@ Timing
    * - Cycle
      - Action
    * - 0
-     - sample rises on the rising edge, the plates return to rest on the falling edge
+     - the rising edge that sees start high while idle lowers sleep and
+       raises sample and busy
    * - 2
      - sample falls on the rising edge, first strobe in the low half (d1)
    * - 3 to 10
      - step k = cycle - 2 moves by d(k) on the rising edge, strobe in the low half
    * - 11
-     - code on data, valid high for one cycle
+     - code on data, valid high for one cycle, busy low, the plates back at
+       rest with the switches off
 
 The code is 128 d1 + 56 d2 + 32 d3 + 16 d4 + 8 d5 + 8 d6 + 4 d7 + 2 d8 + d9.
-The conversion after a reset is a dummy with valid held low, because its
-steps only bring the top plates to mid-level.
+With start held high, conversions run back to back at 100 kS/s. If start is
+low on the edge that raises valid, sleep rises on that edge; if start is high
+there but low on the next edge, sleep rises one cycle later. The core wakes
+on the edge that starts cycle 0, 2.1 us before the first strobe, so a
+conversion after sleep costs no extra cycle. A start seen in cycles 0 to 9 is
+ignored. The first conversion after reset gives a valid code. A stopped clock
+while asleep holds every output. You may assert rst_n at any time, because
+the plates are at rest whenever the switches are on. A reset in the low half
+of a strobe cycle raises sleep while the clock gate still holds that strobe
+high until the next rising edge, and the decision is dropped.
+
+Input range
+-----------
+
+The full-scale range is the differential range that maps onto codes 0 to
+255, about +/-0.88 V around a common mode of VREF/2 (see the table below).
+Each input pin may be driven anywhere from VSS to VDDA at every corner
+without harm, including between conversions and while asleep, and every
+device of the sampling switch then stays within the kit's 1.65 V. Inputs
+outside the full-scale range convert to 0 or 255. If an input pin moves to
+VDDA while its sample is held, the helper device across the switch leaks
+onto the plate, by up to 0.67 LSB over the hold at fast_hot (switch bench,
+droop_mid_vdda_lsb, schematic), so that conversion's code can be off by one.
 
 Electrical characteristics
 --------------------------
