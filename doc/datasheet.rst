@@ -33,12 +33,12 @@ Block diagram
                              │        cdac_array            ├───┤ comparator ├────────┤             │
                  1 kOhm      │        66 Cu a side          │   │ preamp +   ├────────┤ sar_control │── data[7:0]
       VINN ──/\/\──┬── sample_switch ──────┴────────────────┘   │ StrongARM  │ comp_n │ (RTL)       │── valid
-                  1 pF       │             TOPN                 └──▲─────▲───┘        │             │
+                  1 pF       │             TOPN                 └──▲─────▲───┘        │             │── busy
                              │ mid tap     bottom plates           │     │ strobe     │             │
                              │                  │           sample │  kit clock gate ◄─ strobe_en ◄─┤
-                             │             cdac_driver ◄── kit buffers ◄── pa pb na nb, sample ◄────┤
+                             │             cdac_driver ◄── kit buffers ◄── pa..nb, sample, sleep ◄──┤
                              │              │      │                                                │
-      VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                                      clk, rst_n ──►┘
+      VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                               clk, rst_n, start ──►┘
             200 Ohm   (rhigh)
 
 Ports

@@ -4,7 +4,7 @@ namespace eval crossed {
     variable config corners/crossed.toml
     variable out build/crossed
     variable document doc/corners.rst
-    variable parallel 2
+    variable parallel 4
 
     # Each block's shortest bench and the blocks it covers
     # Every run is one nominal run: --samples 0 leaves out the mismatch rows.

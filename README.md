@@ -22,12 +22,12 @@ is `doc/datasheet.rst`.
                          │        cdac_array            ├───┤ comparator ├────────┤             │
              1 kOhm      │        66 Cu a side          │   │ preamp +   ├────────┤ sar_control │── data[7:0]
   VINN ──/\/\──┬── sample_switch ──────┴────────────────┘   │ StrongARM  │ comp_n │ (RTL)       │── valid
-              1 pF       │             TOPN                 └──▲─────▲───┘        │             │
+              1 pF       │             TOPN                 └──▲─────▲───┘        │             │── busy
                          │ mid tap     bottom plates           │     │ strobe     │             │
                          │                  │           sample │  kit clock gate ◄─ strobe_en ◄─┤
-                         │             cdac_driver ◄── kit buffers ◄── pa pb na nb, sample ◄────┤
+                         │             cdac_driver ◄── kit buffers ◄── pa..nb, sample, sleep ◄──┤
                          │              │      │                                                │
-  VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                                      clk, rst_n ──►┘
+  VREF ──/\/\── ref_divider ── 3/4, 1/4 taps                               clk, rst_n, start ──►┘
         200 Ohm   (rhigh)
 ```
 
@@ -175,7 +175,10 @@ while asleep holds every output.
 | settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
 | held_plate | switches and comparator on held plates, brought back to balance through the bottom plates at 17 inputs | about 30 s |
-| switch | bootstrapped switch: Ron, droop at a rail and at mid-level, boost ratio, device stress | about 10 s |
+| switch | bootstrapped switch: Ron, droop at a rail and at mid-level, boost ratio, device stress with inputs and held plates from VSS to VDDA | about 25 s |
+| sleep | whole converter through sleep: conversions of inputs at the rails, the draw while asleep, a reset while asleep, and two inputs converted on waking and back to back | about 10 min |
+| preamp_memory | comparator on held plates, a 4 LSB step after a residue of 3.5 LSB: the preamplifier's output at the next strobe against its settled value | about 15 s |
+| model_ramp | block runs, then a DC ramp of 4096 inputs through the nominal model, for DNL and INL | about 2.5 min |
 | comparator_noise | .noise on the preamplifier (an estimate) | about 5 s |
 | caps | capacitances of the extracted array by an AC run (signoff/cdac_array.toml) | a few seconds |
 | logic | Icarus: self-checking bench of the controller around the model, and the reset test | about 10 s, no corners |
@@ -191,10 +194,10 @@ noise analysis, so the comparator's noise is an estimate from `.noise`.
 | `make layout`, `make layout-png` | draws the CDAC array into build/layout, and its picture into doc/ |
 | `make sim BENCH=settling CORNER=fast_hot` | one bench at one corner |
 | `make signoff` | the whole sign-off of signoff/arecto.toml |
-| `make crossed` | each block's shortest bench at eight crossed corners, written to doc/corners.rst (about 12 min on two cores) |
+| `make crossed` | each block's shortest bench at eight crossed corners, and the converter at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C, written to doc/corners.rst as one table (about 25 min on four cores) |
 | `make converter-mismatch` | the converter on two fixed-seed mismatch samples at typical (about 10 min on three cores) |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, with its timing figures |
-| `make linearity` | a DC ramp through the nominal model at every corner, for DNL and INL (about 5 min on three cores) |
+| `make linearity` | the model_ramp bench at every corner, for DNL and INL (about 3 min on three cores) |
 | `make datasheet-runs` | `make linearity`, then model_sndr at every corner (about 15 min on three cores) |
 | `make datasheet-plots` | the datasheet's plots into doc/ from those runs |
 | `make -j3 budget` | each error term taken out of 20 draws of the model at every corner, into build/budget |
