@@ -358,3 +358,120 @@ the first, 17 to 21 from the second.
      - The plan is not the project's to edit. The datasheet and the README
        give the power as measured, with its run.
      - converter power rows; datasheet
+
+Reviews of the fourth release's changes
+---------------------------------------
+
+Three changes of topology had one review each, by a reviewer who read only
+the specification, the plan and the change, and ran short benches and decks
+of its own: the comparator and divider at lower current with a sleep
+cut-off, the sampling switch made safe for any input and plate level, and the
+controller's triggered conversions. Findings P1 to P5 come from the first,
+S4 to S7 from the second and L1 to L3 from the third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The first conversion after a long sleep moved the common mode 17.2 mV
+       at slow_cold, over the 15 mV row. The divider's two 0.49 pF tap
+       reservoirs to VSS discharged in sleep and recharged through the
+       8.8 MOhm string during the conversion, and the step 7 and 8 plates
+       resting on the taps lifted both top plates.
+     - serious
+     - One 0.24 pF cap_cmim between the 3/4 and 1/4 taps holds the step 7
+       kick, which is differential, and leaves the taps' common mode to the
+       string, which wakes within the sampling phase.
+     - cm_excursion row (the converter's first conversion follows reset, a
+       wake-up); settling row
+   * - P2
+     - The settling bench reads a step's final value 803 ns after the step,
+       inside the divider's recovery, so the step 7 error reads a little
+       low (about 0.06 LSB in a conversion at slow_cold against 0.053 LSB).
+     - minor
+     - Not changed. The row has a margin of four, and the converter's codes
+       carry the real case.
+     - settling row; converter rows
+   * - P3
+     - The bias string's comment gave 3.3 MOhm a bar; each is 2.7 MOhm.
+     - minor
+     - Comment corrected.
+     - none needed
+   * - P4
+     - The added area was not reported.
+     - minor
+     - The datasheet gives the rhigh length and cap_cmim area added.
+     - datasheet
+   * - P5
+     - The core draws 1.32 nW asleep at typical, over the 1 nW goal.
+     - minor
+     - The sleep_draw row stays on the pending list with its attempts (design
+       notes, "Sleep draw").
+     - sleep_draw row (pending)
+   * - S4
+     - With the input at VDDA onto a plate already at VDDA, the floating
+       middle node of the switch rises to 1.70 V at ss, 1.32 V, -40 C, and
+       the mid-level tie sees 1.70 V gate-drain.
+     - serious
+     - A minimum NMOS cascode with its gate on VDDA between the middle node
+       and the tie: 0.98 V on the tie, 1.43 V at most on the cascode. The
+       switch bench converts VDDA onto a plate at VDDA and VDDA less 0.1 V
+       onto it.
+     - switch bench stress rows at every corner and in
+       signoff/switch_stress.toml
+   * - S5
+     - A plate held at mid-level droops 0.67 LSB at fast_hot while the input
+       stands at VDDA, through the PMOS helper.
+     - minor
+     - Kept: a stack of two only halves it, and a longer helper raises Ron at
+       the top of the range. The datasheet states it.
+     - switch bench figure droop_mid_vdda_lsb; datasheet
+   * - S6
+     - The gate-bulk "not inverted" figure had 68 mV of visible margin over
+       its 0.8 V criterion at slow_cold.
+     - minor
+     - The bench prints the smallest gate drive while gate-bulk is over
+       1.65 V, held at 0.8 V or more, against an extrapolated threshold of
+       0.787 V.
+     - row switch_gate_inversion
+   * - S7
+     - Three comments gave figures that the runs no longer show.
+     - minor
+     - Comments corrected.
+     - none needed
+   * - L1
+     - A reset in the first half of cycle 0 during back-to-back conversions
+       returned the plates to rest as the switches opened, with the plates
+       still at the previous code, which put a top plate at 1.77 V in the
+       model. The third release had the same fault.
+     - serious
+     - The plates return to rest on every edge that raises valid, with the
+       switches off, so they are at rest whenever sample is high.
+     - logic bench (controls at rest while sampling, a reset 200 ns into
+       cycle 0 after code 255)
+   * - L2
+     - A start seen only on the edge that raises valid keeps the core awake
+       one more cycle with no conversion.
+     - minor
+     - Documented in the datasheet's timing.
+     - logic bench
+   * - L3
+     - A reset in the low half of a strobe cycle raises sleep while the
+       clock gate still holds the strobe high until the next rising edge.
+     - minor
+     - Documented. The decision is dropped, and the latch has long settled.
+     - logic bench (reset cases)
+
+After these reviews the sleep bench found the comparator's latch input pair,
+made four times larger in the power change, kicking the preamplifier's
+outputs 0.65 V above VDDA at the end of each strobe (design notes, "Latch
+kick on the preamplifier outputs"). The latch input pair went back to its
+former size and each output gained about 10 fF of cap_cmim. That change was
+not reviewed again; the offset, noise, preamplifier memory, held-plate and
+converter rows cover it.
