@@ -15,12 +15,16 @@ Features
 --------
 
 - 8-bit code at 100 kS/s from a 1.2 MHz clock, 12 cycles a conversion
-- differential input of about +/-0.88 V around VREF/2, from a 1.0 V reference
-- 1.5 uW from VDDA and VREF at 100 kS/s, typical
+- conversions on demand: a start pin, a busy flag, and sleep between
+  conversions with no extra cycle to wake
+- differential full scale of about +/-0.88 V around VREF/2 from a 1.0 V
+  reference; each input pin may sit anywhere from VSS to VDDA
+- 0.73 uW from VDDA and VREF at 100 kS/s, typical, and about SLEEP_TYP nW
+  asleep
 - redundant weights 128, 64, 28, 16, 8, 4, 4, 2, 1, so an early decision
   that settling or noise turns by up to 8 LSB is corrected by the later steps
 - drawn, common-centroid CDAC unit array of 101.7 x 47.8 um
-- controller signed off on sg13g2_stdcell: 323 cells, 4875 um2
+- controller signed off on sg13g2_stdcell: 307 cells, 4688 um2
 
 Block diagram
 -------------
@@ -169,11 +173,12 @@ Electrical characteristics
 --------------------------
 
 VDDA is 1.2 V at typ, 1.08 V at slow_cold (ss, -40 C, passives wcs) and
-1.32 V at fast_hot (ff, 85 C, passives bcs), with VREF at 1.0 V. Each figure
-names its view and the run that made it. "Schematic, extracted array" means
-every block on its schematic with the CDAC array simulated from its
-extracted layout. The model runs take their parameters from block runs on
-that same netlist at the same corner.
+1.32 V at fast_hot (ff, 85 C, passives bcs), with VREF at 1.0 V. Every figure
+comes from the fourth release's full sign-off run (``signoff run
+signoff/arecto.toml``) unless its row names another run. "Schematic,
+extracted array" means every block on its schematic with the CDAC array
+simulated from its extracted layout. The model runs take their parameters
+from block runs on that same netlist at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -184,14 +189,14 @@ that same netlist at the same corner.
      - slow_cold
      - fast_hot
      - View
-     - Run
+     - Bench
    * - Resolution
      - 8 bits
      - 8 bits
      - 8 bits
      -
      -
-   * - Conversion rate
+   * - Conversion rate, back to back
      - 100 kS/s
      - 100 kS/s
      - 100 kS/s
@@ -202,117 +207,169 @@ that same netlist at the same corner.
      - +/-0.887 V
      - +/-0.870 V
      - schematic, extracted array
-     - converter bench, fitted LSB
-   * - Analog and reference power
-     - 1.53 uW
-     - 0.95 uW
-     - 2.68 uW
+     - converter, fitted LSB
+   * - Absolute input range, each pin
+     - VSS to VDDA
+     - VSS to VDDA
+     - VSS to VDDA
+     - schematic
+     - switch (also at ss, 1.32 V, -40 C)
+   * - Analog and reference power at 100 kS/s
+     - 0.73 uW
+     - 0.48 uW
+     - 1.28 uW
      - schematic, extracted array
-     - converter bench
+     - converter
+   * - Energy of one conversion after sleep
+     - CONV_TYP pJ
+     - CONV_SC pJ
+     - CONV_FH pJ
+     - schematic, extracted array
+     - sleep
+   * - Draw while asleep
+     - SLEEP_TYP nW
+     - SLEEP_SC nW
+     - SLEEP_FH nW
+     - schematic, extracted array
+     - sleep
    * - Offset, untrimmed, systematic
      - -0.15 LSB
      - -0.14 LSB
      - -0.15 LSB
      - schematic, extracted array
-     - converter bench, intercept of the fit
+     - converter, intercept of the fit
    * - Comparator offset, untrimmed, sigma of 40 mismatch samples
-     - 5.03 mV (0.73 LSB)
+     - 5.99 mV (0.84 LSB)
      -
      -
      - schematic
-     - offset bench at typ
+     - offset
    * - Gain error, untrimmed, against the design LSB of 7.15 mV
      - +4.3 %
      - +3.2 %
-     - +5.3 %
+     - +5.2 %
      - schematic, extracted array
-     - converter bench, slope of the fit
+     - converter, slope of the fit
    * - DNL, worst
-     - +0.27 LSB
-     - +0.20 LSB
      - +0.39 LSB
+     - +0.39 LSB
+     - +0.33 LSB
      - model, nominal
-     - ``make linearity``
+     - model_ramp
    * - INL, worst, end-point line
-     - -0.22 LSB
-     - +0.20 LSB
-     - +0.25 LSB
+     - -0.36 LSB
+     - -0.36 LSB
+     - -0.28 LSB
      - model, nominal
-     - ``make linearity``
+     - model_ramp
    * - SNDR at 49 kHz, -0.5 dBFS, worst of 200 draws
-     - 48.39 dB
-     - 48.68 dB
-     - 48.44 dB
+     - 47.90 dB
+     - 48.02 dB
+     - 48.23 dB
      - model
-     - ``make datasheet-runs``
+     - model_sndr
    * - SNDR, median of 200 draws
-     - 48.92 dB
-     - 49.06 dB
-     - 48.95 dB
+     - 48.61 dB
+     - 48.58 dB
+     - 48.83 dB
      - model
-     - ``make datasheet-runs``
+     - model_sndr
    * - ENOB, worst of 200 draws
-     - 7.75 bits
-     - 7.79 bits
-     - 7.75 bits
+     - 7.67 bits
+     - 7.69 bits
+     - 7.72 bits
      - model
-     - ``make datasheet-runs``
+     - model_sndr
    * - Comparator input noise (estimate from .noise)
-     - 212 uV rms
-     - 172 uV rms
-     - 247 uV rms
+     - 242 uV rms
+     - 200 uV rms
+     - 279 uV rms
      - schematic
-     - comparator_noise bench
+     - comparator_noise
    * - Common-mode excursion at the comparator, worst of 8 conversions
-     - 8.5 mV
-     - 6.8 mV
-     - 9.7 mV
+     - 7.8 mV
+     - 12.2 mV
+     - 8.4 mV
      - schematic, extracted array
-     - converter bench
+     - converter
    * - Settling error at the strobe, worst of 16 steps
-     - 0.0007 LSB
-     - 0.002 LSB
-     - 0.019 LSB
+     - 0.053 LSB
+     - 0.043 LSB
+     - 0.040 LSB
      - schematic, extracted array
-     - settling bench
+     - settling
    * - Distance of 8 codes from their best-fit line
      - 0.58 LSB
      - 0.40 LSB
-     - 0.31 LSB
+     - 0.73 LSB
      - schematic, extracted array
-     - converter bench
+     - converter
    * - Model against transistors, 8 inputs
-     - 1 LSB at 3 inputs
-     - 1 LSB at 5 inputs
-     - 1 LSB at 3 inputs
+     - same code at all 8
+     - same code at all 8
+     - 1 LSB at 2 inputs
      - model and schematic
-     - converter bench
+     - converter
+   * - Code on waking against the back-to-back code, 2 inputs
+     - same
+     - same
+     - same
+     - schematic, extracted array
+     - sleep
 
-The converter bench figures come from `signoff sim signoff/arecto.toml
-converter` at each corner, the settling figures from the settling bench of
-the second release's CI run, and the offset sigma from `signoff sim
-signoff/arecto.toml offset --corner typ`. ngspice has no periodic noise
-analysis, so the comparator noise is an estimate from ``.noise`` on the
-preamplifier with the latch in reset, and the model's SNDR carries that
-estimate. The model carries the switches' sampling pedestal from the switch
-bench, but not a loss of the held difference in the comparator (about
-3.4 mV at 820 mV, toward zero) that the transistor converter shows before
-its first strobe, so the model's codes lie up to 1 LSB further from
-mid-scale than the transistors' near the ends of the range.
+ngspice has no periodic noise analysis, so the comparator noise is an
+estimate from ``.noise`` on the preamplifier with the latch in reset, and the
+model's SNDR carries that estimate. The model takes its step sizes from the
+settling deck run on the conversion's own path and scales them to the level
+that the switches held, because the comparator's input capacitance changes
+once its equalizer opens and gives its charge back at balance.
+
+Power against conversion rate
+-----------------------------
+
+Triggered at a rate f below 100 kS/s, the core converts for 10 us and sleeps
+for the rest of each period, so it draws about E f + P (1 - f x 10 us), with E
+the energy of one conversion after sleep and P the draw while asleep. At
+100 kS/s it converts back to back and never sleeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - typ
+     - How it was found
+   * - 100 kS/s
+     - 0.73 uW
+     - simulated directly (converter bench, back to back)
+   * - 10 kS/s
+     - RATE10 nW
+     - from E and P at typ (sleep bench)
+   * - 1 kS/s
+     - RATE1 nW
+     - from E and P at typ (sleep bench)
+
+The core's static draw while converting at typ is about 0.37 uW for the
+preamplifier and its bias and 0.11 uW for the divider. The comparator and
+divider of this release add 4040 um of 0.5 um rhigh (2000 um to the bias
+string, 2040 um to the divider) and 175 um2 of cap_cmim (one 12.7 um square
+between the divider's fractional taps and a 2.6 um square on each
+preamplifier output) to the core that the next release draws.
 
 Curves
 ------
 
+The plots below were drawn by ``make datasheet-plots`` from the model_ramp
+and model_sndr runs of the fourth release's full sign-off run, which are the
+runs that ``make datasheet-runs`` makes, so their footer names that target.
 The transfer and linearity of the nominal model, from a DC ramp of 4096
-inputs at each corner (``make linearity``):
+inputs at each corner:
 
 .. image:: transfer.png
 
 .. image:: linearity.png
 
 The spectrum of the draw with the lowest SNDR at typ, and the spread of
-SNDR over the 200 mismatch draws at each corner (``make datasheet-runs``,
-then ``make datasheet-plots``):
+SNDR over the 200 mismatch draws at each corner:
 
 .. image:: spectrum.png
 
@@ -337,17 +394,17 @@ time, with a 5 % derate, on the flow's own parasitics.
    * - Route violations
      - 0
    * - Setup slack, slow Liberty (1.08 V, 125 C)
-     - 19.69 ns
+     - 19.82 ns
    * - Hold slack, slow Liberty
      - 0.43 ns
    * - Setup slack, fast Liberty (1.32 V, -40 C)
-     - 20.35 ns
+     - 20.41 ns
    * - Hold slack, fast Liberty
      - 0.18 ns
    * - Standard cells, without fill
-     - 323
+     - 307
    * - Cell area
-     - 4875 um2
+     - 4688 um2
 
 The flow extracts one nominal set of parasitics, and both corners are timed
 with it. The setup slack is set by the 20.8 ns that the SDC gives each plate

@@ -20,10 +20,13 @@ of the two mean squared errors. The errors include the quantization of an
 pattern shows a few hundredths of an LSB on its own (the static offset
 reads 0.030 to 0.065 LSB), and a term below about 0.05 LSB is within that
 spread. The model's parameters come from block runs on the schematic of
-every block with the CDAC array extracted, at the same corner (`signoff sim signoff/arecto.toml model_sndr`
-at each corner, `make datasheet-runs`). The sndr row itself judges the worst
-of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
-48.44 dB at fast_hot.
+every block with the CDAC array extracted, at the same corner. The model
+column was run on the third release's circuit (`make -j3 budget` after
+`make datasheet-runs`) and has not been rerun on the fourth release's lower
+current comparator and divider. The block bench column and the sndr row are
+from the fourth release's full sign-off run (`signoff run
+signoff/arecto.toml`). The sndr row judges the worst of 200 draws with every
+term in: 47.90 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +53,8 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
    * - comparator noise (estimate from .noise)
      - 0.10 LSB
      - 0.032 / 0.026 / 0.038 LSB
-     - 172 to 247 uV, 0.024 to 0.035 LSB, on the preamplifier (bench
-       comparator_noise)
+     - 200 to 279 uV, 0.028 to 0.039 LSB, on the preamplifier at a quarter
+       less gain than before (bench comparator_noise)
      - sndr, comparator_noise
    * - sampling: tracking through Ron
      - 0.17 LSB with the leakage
@@ -79,37 +82,38 @@ of 200 draws with every term in: 48.39 dB at typ, 48.68 dB at slow_cold and
    * - settling
      - 0.10 LSB
      - 0.000 / 0.000 / 0.000 LSB
-     - 0.019 LSB worst at the strobe (fast_hot), 0.001 LSB over 10 mismatch
-       samples at typical (settling bench)
+     - 0.053 LSB worst at the strobe (step 7, typ), set by the divider at a
+       quarter of its former current (settling bench)
      - sndr, settling, settling_mismatch
    * - divider loading
      - 0.03 LSB
      - in the step sizes, which the model takes from the settling bench
-     - steps 7 and 8 within 0.04 LSB of 2 and 1 at every corner
+     - step 7 1.91 to 1.95 LSB and step 8 1.00 to 1.08 LSB at every corner
      - sndr, settling, step7_size, step8_size
    * - all terms with quantization
      - 0.38 LSB for 45 dB
      - 0.306 / 0.300 / 0.305 LSB (20 draws, mean)
      - the worst of 200 draws is 48.39 dB at typ, 0.33 LSB
      - sndr
-   * - loss of the held difference in the comparator
+   * - comparator input capacitance after the equalizer opens
      - none planned
-     - not in the model
-     - about 1.4 mV at 118 mV and 3.4 mV at 820 mV, toward zero, found in
-       the converter's record and a short deck of the core at typical (see
-       the design notes), mostly a gain
+     - in the model's steps, scaled to the held level
+     - the held difference reads up to 4.4 mV smaller at 0.85 V once the
+       equalizer opens, and the charge returns at balance, where the
+       decisions are taken, so it costs no code; it is not a loss (design
+       notes)
      - agreement
    * - comparator offset
      - static
      - 6.5 mV sigma designed, 8 mV row
-     - 5.03 mV sigma over 40 samples at typical (offset bench)
+     - 5.99 mV sigma over 40 samples at typical (offset bench)
      - offset, agreement
    * - common-mode excursion
      -
      - 15 mV, offset change within 0.1 LSB
-     - 6.77 to 9.71 mV, continuous from the fall of sample to the last
-       strobe (converter bench, three corners), set mostly by the sampling
-       edge
+     - 7.8 to 12.2 mV, continuous from the fall of sample to the last
+       strobe (converter bench, three corners), the first conversion after
+       reset, which wakes the core, included
      - cm_excursion
 
 Linearity
@@ -117,11 +121,10 @@ Linearity
 
 The linearity row adds peaks: quantization 0.5 LSB, leakage 0.25 LSB,
 settling 0.25 LSB, divider 0.05 LSB and common mode 0.1 LSB, so 1.15 LSB
-against 1.5 LSB. The converter runs give at most 0.58 LSB of distance from
-the best-fit line (at typical), and at most 0.46 LSB on two mismatch samples
-at typical. A DC ramp of 4096 inputs through the nominal model
-(`make linearity`) gives a worst DNL of +0.39 LSB and a worst INL of
--0.25 LSB, both at fast_hot.
+against 1.5 LSB. The converter runs give at most 0.73 LSB of distance from
+the best-fit line (at fast_hot). A DC ramp of 4096 inputs through the
+nominal model (bench model_ramp) gives a worst DNL of +0.39 LSB and a worst
+INL of -0.36 LSB, both at typ.
 
 Hold leakage
 ------------
@@ -142,28 +145,30 @@ within the first steps.
 Power
 -----
 
+The preamplifier added in the first release took the plan's 0.9 uW to
+1.53 uW at typical. The fourth release cut the preamplifier's tail to
+0.22 uA and its bias to 92 nA, and the divider to a quarter of its current,
+and it sleeps between triggered conversions. Each figure is at typical,
+from the fourth release's full sign-off run.
+
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Planned
+     - Goal
      - This release
+   * - preamplifier and its bias
+     - 0.45 uW
+     - 0.37 uW (short transient of the comparator, power change's own run)
    * - divider
-     - 0.5 uW
-     - 0.45 uW (2.2 MOhm string, calculated from the typical run)
-   * - comparator
-     - 0.1 uW
-     - 0.07 uW for the latch (offset bench, run before the preamplifier was
-       added), plus about 0.88 uW for the
-       preamplifier and its bias
-   * - bootstrap
-     - 0.1 uW
-     - included in the total below
-   * - CDAC charge from VREF
-     - 0.1 uW
-     - included in the total below
-   * - total (VDDA and VREF)
-     - 0.9 uW
-     - 1.53 uW at typical over eight whole conversions (converter bench,
-       extracted array), under the 2 uW stretch row. It was 1.42 uW in the
-       first release
+     - 0.12 uW
+     - 0.11 uW (8.8 MOhm from 1.0 V)
+   * - switching (CDAC, drivers, bootstrap, latch)
+     - 0.23 uW
+     - about 0.25 uW, the rest of the total
+   * - total at 100 kS/s (VDDA and VREF)
+     - at most 0.9 uW
+     - 0.73 uW (converter bench, eight conversions back to back)
+   * - asleep
+     - at most 1 nW
+     - SLEEP_TYP nW (sleep bench), not met, on the pending list

@@ -7,13 +7,16 @@ gate-bootstrapped NMOS switches, decides with a preamplified StrongARM latch,
 takes its two finest steps from an rhigh reference divider, and is run by a
 synthesisable SystemVerilog controller at 1.2 MHz, 12 cycles a conversion.
 Every decision moves one half-weight down on one side and one up on the
-other, so the comparator's input common mode stays put. It draws about
-1.5 uW from 1.2 V at 100 kS/s. The CDAC unit array is drawn, and every
-converter and block run simulates its extracted netlist. A real-number
-SystemVerilog model of the core, with its parameters taken from block runs at
-each corner, gives the SNDR over 200 mismatch draws, and the controller is
-signed off on sg13g2_stdcell through the stock OpenROAD flow. The datasheet
-is `doc/datasheet.rst`.
+other, so the comparator's input common mode stays put. A rising clock edge
+that sees `start` converts, and between conversions the core sleeps: the
+preamplifier, its bias and the divider carry no current. It draws about
+0.73 uW from 1.2 V back to back at 100 kS/s, 7.4 pJ a conversion, and about
+1.3 nW asleep. Each input pin may sit anywhere from VSS to VDDA. The CDAC unit
+array is drawn, and every converter and block run simulates its extracted
+netlist. A real-number SystemVerilog model of the core, with its parameters
+taken from block runs at each corner, gives the SNDR over 200 mismatch
+draws, and the controller is signed off on sg13g2_stdcell through the stock
+OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
              1 kOhm                    TOPP
@@ -33,67 +36,69 @@ is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure below comes from the run named beside it. "Schematic,
-extracted array" means every block on its schematic with the CDAC array
-simulated from its extracted layout. "Model" means the real-number model
-with parameters from block runs on that netlist at the same corner. A row
-of the specification is met only at a last line of `SIGNOFF PASS` from
-`signoff run`. `signoff/arecto.toml` ends `SIGNOFF OPEN`, because one
-project row (switch_droop) is out of reach after three recorded attempts
-and stays on the pending list. The final CI run of this release repeats
-every figure.
+Each figure below comes from the release's full sign-off run,
+`signoff run signoff/arecto.toml`, unless another run is named beside it.
+"Schematic, extracted array" means every block on its schematic with the
+CDAC array simulated from its extracted layout. "Model" means the
+real-number model with parameters from block runs on that netlist at the
+same corner. A row of the specification is met only at a last line of
+`SIGNOFF PASS` from `signoff run`. `signoff/arecto.toml` ends `SIGNOFF OPEN`,
+because two project rows stay on the pending list: switch_droop, out of
+reach after three recorded attempts, and sleep_draw. CI repeats every
+figure.
 
-| Row | Limit | Value | Corner | View | Run |
-| --- | --- | --- | --- | --- | --- |
-| function_typical (fit error) | at most 1.5 LSB | 0.58 LSB, codes 8, 42, 76, 111, 144, 179, 213, 247 | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
-| linearity (fit error) | at most 1.5 LSB | 0.58 LSB (slow_cold 0.40, fast_hot 0.31) | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
-| cm_excursion | at most 15 mV | 9.71 mV (typ 8.54, slow_cold 6.77) | fast_hot | schematic, extracted array | same runs |
-| settling | at most 0.25 LSB | 0.019 LSB (typ 0.0007, slow_cold 0.002) | fast_hot | schematic, extracted array | `signoff sim signoff/arecto.toml settling` at each corner, and `signoff run signoff/cdac_array.toml` |
-| offset (sigma of 40 samples) | at most 8 mV | 5.03 mV | typ | schematic | `signoff sim signoff/arecto.toml offset --corner typ` |
-| power | at most 4 uW | 1.53 uW | typ | schematic, extracted array | `signoff sim signoff/arecto.toml converter --corner typ` |
-| power_stretch | at most 2 uW (stretch) | 1.53 uW | typ | schematic, extracted array | same run |
-| sndr (worst of 200 draws) | at least 45 dB | 48.39 dB (slow_cold 48.68, fast_hot 48.44) | typ | model | `make datasheet-runs` (`signoff sim signoff/arecto.toml model_sndr` at each corner) |
-| sndr_stretch | at least 48 dB (stretch) | 48.39 dB | typ | model | same runs |
-| agreement | at most 1 LSB | 1 LSB (at 3 of 8 inputs at typ, 5 at slow_cold, 3 at fast_hot) | all three | model and schematic, extracted array | `signoff sim signoff/arecto.toml converter` at each corner |
-| logic_bench | 0 failures | 0 of 1301 conversions, around the model | | RTL and model | `make -s logic` (the logic bench) |
-| logic_reset | 0 unknown outputs | 0 | | RTL | `make -s logic` |
-| flow_routing | 0 violations | 0 | | routed, sg13g2_stdcell | `make flow` |
-| flow_setup_slow, flow_hold_slow | no negative slack | 19.69 ns, 0.43 ns | slow Liberty | routed | `make flow` |
-| flow_setup_fast, flow_hold_fast | no negative slack | 20.35 ns, 0.18 ns | fast Liberty | routed | `make flow` |
+| Row | Limit | Value | Corner | View |
+| --- | --- | --- | --- | --- |
+| function_typical (fit error) | at most 1.5 LSB | 0.58 LSB, codes 8, 42, 76, 111, 144, 179, 213, 247 | typ | schematic, extracted array |
+| linearity (fit error) | at most 1.5 LSB | 0.73 LSB (typ 0.58, slow_cold 0.40) | fast_hot | schematic, extracted array |
+| cm_excursion | at most 15 mV | 12.2 mV (typ 7.8, fast_hot 8.4) | slow_cold | schematic, extracted array |
+| settling | at most 0.25 LSB | 0.053 LSB (slow_cold 0.043, fast_hot 0.040), on step 7 | typ | schematic, extracted array |
+| offset (sigma of 40 samples) | at most 8 mV | 5.99 mV | typ | schematic |
+| power | at most 4 uW | 0.73 uW | typ | schematic, extracted array |
+| power_stretch | at most 2 uW (stretch) | 0.73 uW | typ | schematic, extracted array |
+| sndr (worst of 200 draws) | at least 45 dB | 47.90 dB (slow_cold 48.02, fast_hot 48.23) | typ | model |
+| sndr_stretch | at least 48 dB (stretch) | 47.90 dB, missed at typ | typ | model |
+| agreement | at most 1 LSB | 0 LSB at typ and slow_cold, 1 LSB at 2 of 8 inputs at fast_hot | all three | model and schematic, extracted array |
+| logic_bench | 0 failures | 0 of 1329 conversions, around the model | | RTL and model |
+| logic_reset | 0 unknown outputs | 0 | | RTL |
+| flow_routing | 0 violations | 0 | | routed, sg13g2_stdcell |
+| flow_setup_slow, flow_hold_slow | no negative slack | 19.82 ns, 0.43 ns | slow Liberty | routed |
+| flow_setup_fast, flow_hold_fast | no negative slack | 20.41 ns, 0.18 ns | fast Liberty | routed |
 
 The project holds rows of its own beside these. The main ones:
 
-| Row | Limit | Value | Corner | View | Run |
-| --- | --- | --- | --- | --- | --- |
-| gain | 0.9 to 1.1 | 1.032 to 1.053 | all three | schematic, extracted array | converter at each corner |
-| step1_size to step8_size | within 0.5 LSB of 64, 28, 16, 8, 4, 4, 2, 1 | step 1 63.94 to 64.29 LSB, every other step within 0.1 LSB | all three | schematic, extracted array | settling at each corner |
-| settling_mismatch, stepK_size_mismatch | as settling and step sizes, every one of 10 samples | 0.001 LSB, step 1 63.87 to 64.25 LSB | typ | schematic, extracted array | `signoff sim signoff/arecto.toml settling --corner typ` |
-| halfcap_share | within 0.1 LSB | 0.037 LSB | fast_hot | extracted | `signoff sim signoff/cdac_array.toml caps` at each corner |
-| plate_ground_balance, plate_line_balance | within 1 fF and 0.1 fF | 0.000 fF | all three | extracted | same run |
-| held_plate_bend | within 0.05 LSB | 0.018 LSB | fast_hot | schematic | `signoff sim signoff/arecto.toml held_plate` at each corner |
-| switch_ron_flatness | at most 20 % | 11.4 % | slow_cold | schematic | `signoff sim signoff/arecto.toml switch` at each corner |
-| switch_droop | at most 0.25 LSB | 0.73 LSB, out of reach after three attempts (pending) | fast_hot | schematic | same run |
-| switch_droop_mid | at most 0.25 LSB | 0.0015 LSB | fast_hot | schematic | same run |
-| boost_gate_source, boost_gate_drain | at most 1.65 V | 1.14 V | fast_hot | schematic, extracted array | converter at fast_hot |
+| Row | Limit | Value | Corner | View |
+| --- | --- | --- | --- | --- |
+| power_goal | at most 0.9 uW | 0.73 uW | typ | schematic, extracted array |
+| sleep_draw | at most 1 nW | SLEEP_TYP nW, not met (pending) | typ | schematic, extracted array |
+| sleep_stress | at most 1.65 V on any switch device and the comparator's input pair | SLEEP_STRESS V | SLEEP_STRESS_CORNER | schematic, extracted array |
+| sleep_codes, wakeup_code | 0 | 0 at every corner | all three | schematic, extracted array |
+| agreement_exact (target) | at least 7 of 8 inputs (stretch) | 8 at typ and slow_cold, 6 at fast_hot | all three | model and schematic, extracted array |
+| model_dnl, model_inl | within 0.5 LSB and 1 LSB | 0.39 LSB, -0.36 LSB | typ | model, nominal |
+| preamp_memory | within 0.25 LSB | 0.004 LSB | slow_cold | schematic |
+| gain | 0.9 to 1.1 | 1.032 to 1.052 | all three | schematic, extracted array |
+| step1_size to step8_size | within 0.5 LSB of 64, 28, 16, 8, 4, 4, 2, 1 | step 1 63.89 to 64.20 LSB, step 7 1.91 to 1.95, step 8 1.00 to 1.08, every other step within 0.06 LSB | all three | schematic, extracted array |
+| halfcap_share | within 0.1 LSB | 0.037 LSB | fast_hot | extracted (`signoff run signoff/cdac_array.toml` of the third release; the array is unchanged) |
+| held_plate_bend | within 0.05 LSB | 0.017 LSB | fast_hot | schematic |
+| switch_ron_flatness | at most 20 % | 10.1 % | slow_cold | schematic |
+| switch_droop | at most 0.25 LSB | 0.73 LSB, out of reach after three attempts (pending) | fast_hot | schematic |
+| switch_droop_mid | at most 0.25 LSB | 0.0015 LSB | fast_hot | schematic |
+| switch_stress_gs, _gd, _ds | at most 1.65 V, inputs and held plates from VSS to VDDA | 1.46 V; 1.44 V at ss, 1.32 V, -40 C (`signoff run signoff/switch_stress.toml`) | fast_hot | schematic |
+| switch_gate_inversion | gate drive at least 0.8 V wherever gate-bulk passes 1.65 V | 0.86 V | slow_cold | schematic |
+| boost_gate_source, boost_gate_drain | at most 1.65 V | 1.14 V | fast_hot | schematic, extracted array |
 
 The converter's fitted gain of 1.03 to 1.05 comes from the 9.9 fF between
 the two top plates in the drawn array, which the schematic's estimates left
-out. Its offset is -0.15 LSB at every corner, untrimmed. On two fixed-seed
-mismatch samples at typical (`make converter-mismatch`, schematic, extracted
-array) the codes were 8, 42, 77, 111, 145, 179, 213, 248 and 7, 42, 76, 110,
-144, 178, 213, 247, with fit errors of at most 0.46 LSB, 8.75 mV of common
-mode and a gain of 1.045. The crossed corners (`make crossed`, in
-`doc/corners.rst`) meet every row but the out-of-reach switch_droop, which
-reads 0.68 LSB at ff, 1.08 V, 85 C.
-
-The model's DNL and INL over a DC ramp of 4096 inputs (`make linearity`,
-model, nominal) are within 0.39 and 0.25 LSB at every corner. Where the
-model's code differs from the transistors', it lies 1 LSB further from
-mid-scale, because the model does not carry a loss of the held difference
-in the comparator before the first strobe (`doc/design_notes.rst`, "Model
-gain against the transistors"). The routed controller has 323 cells and 4875 um2
-of cell area, and its two corners are timed on the flow's one nominal set of
-parasitics.
+out. Its offset is -0.15 LSB at every corner, untrimmed. The model takes its
+steps from the settling deck run on the conversion's own path, sampled
+0.85 V apart and stepped toward balance, scaled to the level that the
+switches held (`doc/design_notes.rst`, "Steps on the conversion's path"). The
+crossed corners, with the converter at ss, 1.08 V, 85 C and at ff, 1.32 V,
+-40 C, are in `doc/corners.rst` (`make crossed`). The routed controller has
+307 cells and 4688 um2 of cell area, and its two corners are timed on the
+flow's one nominal set of parasitics. The comparator and divider of this
+release add 4040 um of 0.5 um rhigh and 175 um2 of cap_cmim, which the next
+release draws.
 
 ## Layout
 
