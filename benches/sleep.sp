@@ -15,13 +15,13 @@ Arecto sleep
 .include circuits/ref_divider.spice
 
 * timing: 1.2 MHz, rising edges at (n + 0.5) tclk, valid 11 cycles after each start
-* Conversions start at edges 2.5 and 30.5 (rails), 48.5 and 60.5 (input A), 80.5 and 92.5 (input B).
+* Conversions start at edges 2.5 and 24.5 (rails), 40.5 and 52.5 (input A), 70.5 and 82.5 (input B).
 .param tclk=833.333n
 .param trelease={2*tclk}
-.param c1={2.5*tclk} c2={30.5*tclk} c3={48.5*tclk} c5={80.5*tclk}
-.param treset={44*tclk} trelease2={46*tclk}
-.param tswap1={15*tclk} tswap2={43*tclk} tswap3={73*tclk}
-.param tdraw1={19*tclk} tdraw2={c2-1.5*tclk}
+.param c1={2.5*tclk} c2={24.5*tclk} c3={40.5*tclk} c5={70.5*tclk}
+.param treset={37*tclk} trelease2={39*tclk}
+.param tswap1={15*tclk} tswap2={36*tclk} tswap3={65*tclk}
+.param tdraw1={18*tclk} tdraw2={c2-tclk}
 .param tend={c5+25*tclk}
 .csparam c1={c1} c2={c2} c3={c3} c5={c5} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
 

@@ -19,7 +19,7 @@ Features
   conversions with no extra cycle to wake
 - differential full scale of about +/-0.88 V around VREF/2 from a 1.0 V
   reference; each input pin may sit anywhere from VSS to VDDA
-- 0.73 uW from VDDA and VREF at 100 kS/s, typical, and about SLEEP_TYP nW
+- 0.73 uW from VDDA and VREF at 100 kS/s, typical, and about 1.48 nW
   asleep
 - redundant weights 128, 64, 28, 16, 8, 4, 4, 2, 1, so an early decision
   that settling or noise turns by up to 8 LSB is corrected by the later steps
@@ -221,15 +221,15 @@ from block runs on that same netlist at the same corner.
      - schematic, extracted array
      - converter
    * - Energy of one conversion after sleep
-     - CONV_TYP pJ
-     - CONV_SC pJ
-     - CONV_FH pJ
+     - 7.1 pJ
+     - 4.5 pJ
+     - 12.5 pJ
      - schematic, extracted array
      - sleep
    * - Draw while asleep
-     - SLEEP_TYP nW
-     - SLEEP_SC nW
-     - SLEEP_FH nW
+     - 1.48 nW
+     - 0.46 nW
+     - 63 nW
      - schematic, extracted array
      - sleep
    * - Offset, untrimmed, systematic
@@ -342,10 +342,10 @@ the energy of one conversion after sleep and P the draw while asleep. At
      - 0.73 uW
      - simulated directly (converter bench, back to back)
    * - 10 kS/s
-     - RATE10 nW
+     - 72 nW
      - from E and P at typ (sleep bench)
    * - 1 kS/s
-     - RATE1 nW
+     - 8.5 nW
      - from E and P at typ (sleep bench)
 
 The core's static draw while converting at typ is about 0.37 uW for the

@@ -542,7 +542,9 @@ typical (schematic, extracted array).
    before the window and gmin at 1 fS the same circuit reads 1.43 nW:
    0.89 nA from VDDA and 0.36 nA from VREF.
 2. The step-8 drivers' local complements were 1 um and 0.5 um wide and drew
-   0.17 nA between them. They are now at minimum size.
+   0.17 nA between them. They are now at minimum size. The release's full
+   run, with the sleep and wake-up cases in one bench and its window 4.6 us
+   after the first conversion, reads 1.48 nW.
 
 What is left is the leakage of devices that hold state through sleep. Each
 sampling switch draws about 0.24 nA from VDDA at typical, spread over its

@@ -171,4 +171,4 @@ from the fourth release's full sign-off run.
      - 0.73 uW (converter bench, eight conversions back to back)
    * - asleep
      - at most 1 nW
-     - SLEEP_TYP nW (sleep bench), not met, on the pending list
+     - 1.48 nW (sleep bench), not met, on the pending list

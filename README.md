@@ -9,11 +9,11 @@ synthesisable SystemVerilog controller at 1.2 MHz, 12 cycles a conversion.
 Every decision moves one half-weight down on one side and one up on the
 other, so the comparator's input common mode stays put. A rising clock edge
 that sees `start` converts, and between conversions the core sleeps: the
-preamplifier, its bias and the divider carry no current. It draws about
-0.73 uW from 1.2 V back to back at 100 kS/s, 7.4 pJ a conversion, and about
-1.3 nW asleep. Each input pin may sit anywhere from VSS to VDDA. The CDAC unit
-array is drawn, and every converter and block run simulates its extracted
-netlist. A real-number SystemVerilog model of the core, with its parameters
+preamplifier, its bias and the divider carry no current. At typical it
+draws about 0.73 uW from 1.2 V back to back at 100 kS/s, 7.1 pJ for a
+conversion after sleep, and about 1.5 nW asleep. Each input pin may sit
+anywhere from VSS to VDDA. The CDAC unit array is drawn, and every converter
+and block run simulates its extracted netlist. A real-number SystemVerilog model of the core, with its parameters
 taken from block runs at each corner, gives the SNDR over 200 mismatch
 draws, and the controller is signed off on sg13g2_stdcell through the stock
 OpenROAD flow. The datasheet is `doc/datasheet.rst`.
@@ -70,8 +70,8 @@ The project holds rows of its own beside these. The main ones:
 | Row | Limit | Value | Corner | View |
 | --- | --- | --- | --- | --- |
 | power_goal | at most 0.9 uW | 0.73 uW | typ | schematic, extracted array |
-| sleep_draw | at most 1 nW | SLEEP_TYP nW, not met (pending) | typ | schematic, extracted array |
-| sleep_stress | at most 1.65 V on any switch device and the comparator's input pair | SLEEP_STRESS V | SLEEP_STRESS_CORNER | schematic, extracted array |
+| sleep_draw | at most 1 nW | 1.48 nW, not met (pending) | typ | schematic, extracted array |
+| sleep_stress | at most 1.65 V on any switch device and the comparator's input pair | 1.55 V | fast_hot | schematic, extracted array |
 | sleep_codes, wakeup_code | 0 | 0 at every corner | all three | schematic, extracted array |
 | agreement_exact (target) | at least 7 of 8 inputs (stretch) | 8 at typ and slow_cold, 6 at fast_hot | all three | model and schematic, extracted array |
 | model_dnl, model_inl | within 0.5 LSB and 1 LSB | 0.39 LSB, -0.36 LSB | typ | model, nominal |
