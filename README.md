@@ -94,7 +94,10 @@ steps from the settling deck run on the conversion's own path, sampled
 0.85 V apart and stepped toward balance, scaled to the level that the
 switches held (`doc/design_notes.rst`, "Steps on the conversion's path"). The
 crossed corners, with the converter at ss, 1.08 V, 85 C and at ff, 1.32 V,
--40 C, are in `doc/corners.rst` (`make crossed`). The routed controller has
+-40 C, are in `doc/corners.rst` (`make crossed`, schematic with the extracted
+array). Every row is met there but the out-of-reach switch_droop, 0.67 LSB at
+ff, 1.08 V, 85 C; the converter's common mode reaches 14.0 mV at ss, 1.08 V,
+85 C. The routed controller has
 307 cells and 4688 um2 of cell area, and its two corners are timed on the
 flow's one nominal set of parasitics. The comparator and divider of this
 release add 4040 um of 0.5 um rhigh and 175 um2 of cap_cmim, which the next
