@@ -15,13 +15,13 @@ Arecto sleep
 .include circuits/ref_divider.spice
 
 * timing: 1.2 MHz, rising edges at (n + 0.5) tclk, valid 11 cycles after each start
-* Conversions start at edges 2.5 and 24.5 (rails), 40.5 and 52.5 (input A), 70.5 and 82.5 (input B).
+* Conversions start at edges 2.5 and 34.5 (rails), 50.5 and 62.5 (input A), 80.5 and 92.5 (input B).
 .param tclk=833.333n
 .param trelease={2*tclk}
-.param c1={2.5*tclk} c2={24.5*tclk} c3={40.5*tclk} c5={70.5*tclk}
-.param treset={37*tclk} trelease2={39*tclk}
-.param tswap1={15*tclk} tswap2={36*tclk} tswap3={65*tclk}
-.param tdraw1={18*tclk} tdraw2={c2-tclk}
+.param c1={2.5*tclk} c2={34.5*tclk} c3={50.5*tclk} c5={80.5*tclk}
+.param treset={47*tclk} trelease2={49*tclk}
+.param tswap1={15*tclk} tswap2={46*tclk} tswap3={75*tclk}
+.param tdraw1={24*tclk} tdraw2={c2-tclk}
 .param tend={c5+25*tclk}
 .csparam c1={c1} c2={c2} c3={c3} c5={c5} tclk={tclk} tdraw1={tdraw1} tdraw2={tdraw2} supply={vdd} reference={vref}
 
@@ -67,9 +67,11 @@ VGND ground 0 0
 
 * start from power-up, with reset holding the controller asleep
 * ngspice's default gmin of 1 pS across every junction alone drew 12 pA
-* from each isolation box, so the sleep draw is taken with 1 fS.
+* from each isolation box, so the sleep draw is taken with 1 fS. A largest
+* step of 10 ns in place of the converter's 2 ns halved the run and moved no
+* figure by more than 0.1 % at typical.
 .option xtrtol=7 gmin=1e-15
-.tran 0.5n {tend} 0 2n uic
+.tran 0.5n {tend} 0 10n uic
 
 .control
 set sides = ( xdut.xswp. xdut.xswn. )
