@@ -2,6 +2,7 @@
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable polls 3600
     variable error_pattern {(?i)^\s*(error|fatal)\M(?!\s*=)|^\s*error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|not a valid .* line, ignored|^undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|\mmeas\w*\s+\S+\s+\S+.*failed!|^\s*error: measure}
 }
 
@@ -103,3 +104,66 @@ proc blocks::run {folder name text} {
     }
     return $log
 }
+
+# Return the SHA-1 of a text
+proc blocks::digest {text} {
+    return [lindex [exec sha1sum << $text] 0]
+}
+
+# Return the SHA-1 of a netlist or header without its comment lines
+# Each bench's copy of the netlist has its own title comment.
+proc blocks::content {path} {
+    set handle [open $path r]
+    set kept {}
+    foreach line [split [read $handle] \n] {
+        if {![string match {\**} [string trimleft $line]]} {
+            lappend kept $line
+        }
+    }
+    close $handle
+    return [digest [join $kept \n]]
+}
+
+# Run a deck once for all benches of one corner in a sign-off run
+# Benches in the same run and corner hand the same deck, header and netlist
+# to the converter and the model benches. The first to come runs ngspice and
+# the others wait for its log, in a folder beside the benches' own folders
+# (the run's spec folder, which signoff empties at each run). The key is the
+# deck's text with the header and the netlist taken by their content.
+proc blocks::shared {folder name text header netlist} {
+    variable polls
+    set key [digest [string map [list $header [content $header] $netlist [content $netlist]] $text]]
+    set place [file join [file dirname [file dirname [file normalize $folder]]] shared_blocks $key]
+    file mkdir [file dirname $place]
+    set log [file join $folder $name.log]
+
+    # Take the run, or wait for the bench that took it
+    if {![catch {open $place.lock {WRONLY CREAT EXCL}} lock]} {
+        close $lock
+        if {[catch {run $folder $name $text} message]} {
+            set handle [open $place.failed w]
+            puts $handle $message
+            close $handle
+            error $message
+        }
+        file copy -force $log $place.log
+        close [open $place.done w]
+        return $log
+    }
+    for {set poll 0} {$poll < $polls} {incr poll} {
+        if {[file exists $place.done]} {
+            file copy -force $place.log $log
+            puts stderr "blocks: $name in $folder is the log of the same deck run by another bench"
+            return $log
+        }
+        if {[file exists $place.failed]} {
+            set handle [open $place.failed r]
+            set message [string trim [read $handle]]
+            close $handle
+            error "$name failed in another bench: $message"
+        }
+        after 1000
+    }
+    error "$name: no log from the bench that took its run after $polls polls"
+}
+

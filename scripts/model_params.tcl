@@ -226,18 +226,19 @@ proc params::path_deck {text span} {
 }
 
 # Run the nominal blocks: settling on the conversion's path, switch, comparator noise and offset
+# Each run is shared with the other benches of the same corner and sign-off run.
 proc params::nominal {folder header netlist {with_offset 1}} {
     variable path_span
     variable path_centre
     set found [dict create]
-    set log [blocks::run $folder switch [blocks::deck benches/switch.sp $header $netlist]]
+    set log [blocks::shared $folder switch [blocks::deck benches/switch.sp $header $netlist] $header $netlist]
     set found [dict merge $found [switch $log [switch_hold [file join $blocks::root benches switch.sp]]]]
-    set log [blocks::run $folder steps [path_deck [blocks::deck benches/settling.sp $header $netlist] $path_span]]
+    set log [blocks::shared $folder steps [path_deck [blocks::deck benches/settling.sp $header $netlist] $path_span] $header $netlist]
     set found [dict merge $found [settling $log [held_levels $found $path_span $path_centre]]]
-    set log [blocks::run $folder comparator_noise [blocks::deck benches/comparator_noise.sp $header $netlist]]
+    set log [blocks::shared $folder comparator_noise [blocks::deck benches/comparator_noise.sp $header $netlist] $header $netlist]
     dict set found noise_v_rms [expr {[measure::pick [measure::read_values $log] noise_uv_rms] * 1e-6}]
     if {$with_offset} {
-        set log [blocks::run $folder offset [blocks::deck benches/offset.sp $header $netlist]]
+        set log [blocks::shared $folder offset [blocks::deck benches/offset.sp $header $netlist] $header $netlist]
         dict set found offset_v [expr {[measure::pick [measure::read_values $log] offset_mv] * 1e-3}]
     }
     return $found
@@ -259,7 +260,7 @@ proc params::offsets {folder header netlist count} {
 
 # Run the array alone with its nominal capacitors
 proc params::array_nominal {folder header netlist} {
-    set log [blocks::run $folder array_nominal [array_deck $header $netlist 1]]
+    set log [blocks::shared $folder array_nominal [array_deck $header $netlist 1] $header $netlist]
     return [lindex [array_shares $log 1] 0]
 }
 

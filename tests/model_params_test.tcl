@@ -231,6 +231,69 @@ test errors-found {error lines are found, a figure named error is not} -body {
         [llength [blocks::errors "fine\nerror_sum = 2\n"]]
 } -result {3 0}
 
+# Shared block runs
+# Write a bench folder, a header and a netlist for a shared run
+proc shared_case {bench {parameter 1}} {
+    set folder [file join $::scratch shared spec $bench typ]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle "* typ\n.param a=$parameter"
+    close $handle
+    set netlist [file join $folder cells.spice]
+    set handle [open $netlist w]
+    puts $handle "* The cells of bench $bench\n.subckt part a\nR1 a 0 1k\n.ends"
+    close $handle
+    set text "shared test\n.include $header\n.include $netlist\nX1 n part\nV1 n 0 1\n.control\nop\necho value = 1\nquit\n.endc\n.end"
+    return [list $folder $header $netlist $text]
+}
+
+test shared-once {two benches with the same deck, header and netlist run ngspice once} -setup {
+    file delete -force [file join $scratch shared]
+} -body {
+    lassign [shared_case first] folder header netlist text
+    blocks::shared $folder probe $text $header $netlist
+    lassign [shared_case second] other header netlist text
+    set log [blocks::shared $other probe $text $header $netlist]
+    list [file exists [file join $folder probe.sp]] [file exists [file join $other probe.sp]] \
+        [measure::pick [measure::read_values $log] value]
+} -result {1 0 1}
+
+test shared-header {a header of other content runs its own deck} -setup {
+    file delete -force [file join $scratch shared]
+} -body {
+    lassign [shared_case first] folder header netlist text
+    blocks::shared $folder probe $text $header $netlist
+    lassign [shared_case second 2] other header netlist text
+    blocks::shared $other probe $text $header $netlist
+    file exists [file join $other probe.sp]
+} -result 1
+
+test shared-failed {a run that failed in one bench fails in the next} -setup {
+    file delete -force [file join $scratch shared]
+} -body {
+    lassign [shared_case first] folder header netlist text
+    set text [string map {"op\n" "nosuchcommand\n"} $text]
+    catch {blocks::shared $folder probe $text $header $netlist}
+    lassign [shared_case second] other header netlist text
+    set text [string map {"op\n" "nosuchcommand\n"} $text]
+    blocks::shared $other probe $text $header $netlist
+} -returnCodes error -match glob -result {probe failed in another bench: *}
+
+test shared-no-log {a taken run that never ends fails after its polls} -setup {
+    file delete -force [file join $scratch shared]
+    set saved $blocks::polls
+    set blocks::polls 2
+} -body {
+    lassign [shared_case first] folder header netlist text
+    set key [blocks::digest [string map [list $header [blocks::content $header] $netlist [blocks::content $netlist]] $text]]
+    file mkdir [file join $scratch shared spec shared_blocks]
+    close [open [file join $scratch shared spec shared_blocks $key.lock] w]
+    blocks::shared $folder probe $text $header $netlist
+} -cleanup {
+    set blocks::polls $saved
+} -returnCodes error -match glob -result {probe: no log from the bench that took its run after 2 polls}
+
 # Agreement
 test agreement-differences {differences are absolute, code by code} -body {
     agreement::differences {10 20 30} {11 20 28}

@@ -16,14 +16,24 @@ if {[file exists $misses_file]} {
     close $handle
 }
 
-# Run each test file in its own interpreter
+# Start each test file in its own interpreter, all side by side
+# Each file writes only its own scratch folders, and its output is read
+# whole and reported in file order.
+set files [lsort [glob -directory $here *_test.tcl]]
+set channels {}
+foreach file $files {
+    lappend channels [open |[list [info nameofexecutable] $file 2>@1] r]
+}
+
+# Read each file's output in turn
 set passed 0
 set failed 0
 set missed {}
 set unexpected {}
-foreach file [lsort [glob -directory $here *_test.tcl]] {
+foreach file $files channel $channels {
     puts "running [file tail $file]"
-    if {[catch {exec [info nameofexecutable] $file 2>@1} output]} {
+    set output [string trimright [read $channel] \n]
+    if {[catch {close $channel}]} {
         # tcltest exits 0 even on failures; a non-zero exit is a crash
         if {![regexp {Total\s+\d+} $output]} {
             puts $output
