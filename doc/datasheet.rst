@@ -19,7 +19,7 @@ Features
   conversions with no extra cycle to wake
 - differential full scale of about +/-0.88 V around VREF/2 from a 1.0 V
   reference; each input pin may sit anywhere from VSS to VDDA
-- 0.73 uW from VDDA and VREF at 100 kS/s, typical, and about 1.48 nW
+- 0.73 uW from VDDA and VREF at 100 kS/s, typical, and about 1.30 nW
   asleep
 - redundant weights 128, 64, 28, 16, 8, 4, 4, 2, 1, so an early decision
   that settling or noise turns by up to 8 LSB is corrected by the later steps
@@ -174,8 +174,9 @@ Electrical characteristics
 
 VDDA is 1.2 V at typ, 1.08 V at slow_cold (ss, -40 C, passives wcs) and
 1.32 V at fast_hot (ff, 85 C, passives bcs), with VREF at 1.0 V. Every figure
-comes from the fourth release's full sign-off run (``signoff run
-signoff/arecto.toml``) unless its row names another run. "Schematic,
+comes from the fourth release's CI run on a clean clone of 2026-12-20
+(``bash .ci/run``, which runs ``signoff run signoff/arecto.toml`` whole)
+unless its row names another run. "Schematic,
 extracted array" means every block on its schematic with the CDAC array
 simulated from its extracted layout. The model runs take their parameters
 from block runs on that same netlist at the same corner.
@@ -227,8 +228,8 @@ from block runs on that same netlist at the same corner.
      - schematic, extracted array
      - sleep
    * - Draw while asleep
-     - 1.48 nW
-     - 0.46 nW
+     - 1.30 nW
+     - 0.21 nW
      - 63 nW
      - schematic, extracted array
      - sleep
@@ -263,7 +264,7 @@ from block runs on that same netlist at the same corner.
      - model, nominal
      - model_ramp
    * - SNDR at 49 kHz, -0.5 dBFS, worst of 200 draws
-     - 47.90 dB
+     - 47.91 dB
      - 48.02 dB
      - 48.23 dB
      - model
@@ -345,7 +346,7 @@ the energy of one conversion after sleep and P the draw while asleep. At
      - 72 nW
      - from E and P at typ (sleep bench)
    * - 1 kS/s
-     - 8.5 nW
+     - 8.4 nW
      - from E and P at typ (sleep bench)
 
 The core's static draw while converting at typ is about 0.37 uW for the
@@ -359,8 +360,8 @@ Curves
 ------
 
 The plots below were drawn by ``make datasheet-plots`` from the model_ramp
-and model_sndr runs of the fourth release's full sign-off run, which are the
-runs that ``make datasheet-runs`` makes, so their footer names that target.
+and model_sndr runs of that CI run, which are the runs that ``make
+datasheet-runs`` makes, so their footer names that target.
 The transfer and linearity of the nominal model, from a DC ramp of 4096
 inputs at each corner:
 

@@ -546,6 +546,14 @@ typical (schematic, extracted array).
    run, with the sleep and wake-up cases in one bench and its window 4.6 us
    after the first conversion, reads 1.48 nW.
 
+The figure falls the later the window lies in the sleep, so the draw has
+not settled by then. With the first sleep made longer and the window from
+8.8 to 16.7 us after the first conversion, the bench reads 1.30 nW at
+typical (the fourth release's CI run on a clean clone). A sleep of 400 us, run to find
+the steady draw, keeps the clock running through it; at 100 ns a step it
+had not finished within signoff's 30 minutes, so the steady draw is not
+known. The row is judged on the later window.
+
 What is left is the leakage of devices that hold state through sleep. Each
 sampling switch draws about 0.24 nA from VDDA at typical, spread over its
 inverters, the precharge path and the gate pull-down (about 50 pA in the
@@ -574,6 +582,32 @@ cores stood idle. model_sndr now runs its draws in four Icarus runs side by
 side and joins their codes in draw order. Each draw loads its own file and
 seed after a reset, so the codes of the first eight draws at typical came
 out the same as from the single run.
+
+Converter bench past signoff's time-out
+---------------------------------------
+
+The first clean-clone CI run of the fourth release stopped the converter
+bench at signoff's 30 minutes at all three corners, so no converter row had
+a value. Other runs shared the machine with it, and its ngspice run alone
+took 19 minutes of CPU a corner. The benches also repeated work: the
+converter, model_sndr and model_ramp benches each ran the same nominal block
+runs (steps, switch, comparator noise, offset and the array) at each corner.
+
+- The first of those benches to reach a block run at a corner now runs it,
+  and the others of the same sign-off run take its log.
+- The settling deck, which the steps block run shares, takes a largest step
+  of 10 ns in place of 2 ns. Against the 2 ns runs of that first CI run,
+  no settling figure or step size moved by more than 0.0003 LSB at any
+  corner, and the typical run takes 35 s in place of about 75 s.
+- The converter, sleep and model_sndr benches may take 60 minutes.
+- The test files run side by side, 2 minutes in place of 6.
+- The sleep rows come first among the project's rows, because signoff
+  starts the runs in the order of the rows that need them, and the sleep
+  bench is the longest after the converter.
+
+The next CI run on a clean clone, with nothing else on the machine, passed
+in 23.1 minutes on 8 cores with 132.1 minutes of CPU (user time of
+``time bash .ci/run``).
 
 Derates in one OpenSTA command
 ------------------------------

@@ -24,9 +24,9 @@ every block with the CDAC array extracted, at the same corner. The model
 column was run on the third release's circuit (`make -j3 budget` after
 `make datasheet-runs`) and has not been rerun on the fourth release's lower
 current comparator and divider. The block bench column and the sndr row are
-from the fourth release's full sign-off run (`signoff run
-signoff/arecto.toml`). The sndr row judges the worst of 200 draws with every
-term in: 47.90 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
+from the fourth release's CI run on a clean clone of 2026-12-20 (`bash
+.ci/run`, which runs `signoff run signoff/arecto.toml` whole). The sndr row judges the worst of 200 draws with every
+term in: 47.91 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ term in: 47.90 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
    * - sampling: tracking through Ron
      - 0.17 LSB with the leakage
      - 0.006 / 0.000 / 0.000 LSB
-     - Ron 1.4 to 2.4 kOhm and flat within 11.4 % (switch bench)
+     - Ron 1.4 to 2.4 kOhm and flat within 10.1 % (switch bench)
      - sndr, linearity, switch_ron_flatness
    * - sampling pedestal of the switches
      - (with the above)
@@ -76,7 +76,7 @@ term in: 47.90 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
    * - held-plate bend of the comparator
      - none planned
      - not in the model
-     - 0.018 LSB peak at fast_hot, about 0.008 LSB rms on a -0.5 dBFS sine
+     - 0.017 LSB peak at fast_hot, about 0.008 LSB rms on a -0.5 dBFS sine
        (held_plate bench)
      - held_plate_bend
    * - settling
@@ -93,7 +93,7 @@ term in: 47.90 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
    * - all terms with quantization
      - 0.38 LSB for 45 dB
      - 0.306 / 0.300 / 0.305 LSB (20 draws, mean)
-     - the worst of 200 draws is 48.39 dB at typ, 0.33 LSB
+     - the worst of 200 draws is 47.91 dB at typ, 0.34 LSB
      - sndr
    * - comparator input capacitance after the equalizer opens
      - none planned
@@ -149,7 +149,7 @@ The preamplifier added in the first release took the plan's 0.9 uW to
 1.53 uW at typical. The fourth release cut the preamplifier's tail to
 0.22 uA and its bias to 92 nA, and the divider to a quarter of its current,
 and it sleeps between triggered conversions. Each figure is at typical,
-from the fourth release's full sign-off run.
+from the fourth release's CI run on a clean clone of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -171,4 +171,4 @@ from the fourth release's full sign-off run.
      - 0.73 uW (converter bench, eight conversions back to back)
    * - asleep
      - at most 1 nW
-     - 1.48 nW (sleep bench), not met, on the pending list
+     - 1.30 nW (sleep bench), not met, on the pending list

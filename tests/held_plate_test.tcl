@@ -7,18 +7,7 @@ source [file join $root tests kit_deck.tcl]
 set folder [file join $root build tests held_plate]
 kit_deck::prepare $folder
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests text_file.tcl]
 
 # Run the bench at typical on its own copy of the comparator
 # extra_cell goes inside the comparator, extra_bench beside the plates, and

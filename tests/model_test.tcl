@@ -9,18 +9,7 @@ set bench [file join $folder dc_tb.vvp]
 set lsb 7.15e-3
 file mkdir $folder
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests text_file.tcl]
 
 # Compile the DC testbench with the controller and the model
 proc compile_bench {} {

@@ -7,18 +7,7 @@ source [file join $root tests kit_deck.tcl]
 set folder [file join $root build tests switch]
 kit_deck::prepare $folder
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests text_file.tcl]
 
 # Stand-in for the switch with known waveforms on its inner nodes
 # The plate follows the input through 1.5 kOhm. In the first hold the gate

@@ -11,7 +11,7 @@ other, so the comparator's input common mode stays put. A rising clock edge
 that sees `start` converts, and between conversions the core sleeps: the
 preamplifier, its bias and the divider carry no current. At typical it
 draws about 0.73 uW from 1.2 V back to back at 100 kS/s, 7.1 pJ for a
-conversion after sleep, and about 1.5 nW asleep. Each input pin may sit
+conversion after sleep, and about 1.3 nW asleep. Each input pin may sit
 anywhere from VSS to VDDA. The CDAC unit array is drawn, and every converter
 and block run simulates its extracted netlist. A real-number SystemVerilog model of the core, with its parameters
 taken from block runs at each corner, gives the SNDR over 200 mismatch
@@ -36,8 +36,9 @@ OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure below comes from the release's full sign-off run,
-`signoff run signoff/arecto.toml`, unless another run is named beside it.
+Each figure below comes from the fourth release's CI run on a clean clone of
+2026-12-20 (`bash .ci/run`, which runs `signoff run signoff/arecto.toml`
+whole), unless another run is named beside it.
 "Schematic, extracted array" means every block on its schematic with the
 CDAC array simulated from its extracted layout. "Model" means the
 real-number model with parameters from block runs on that netlist at the
@@ -56,8 +57,8 @@ figure.
 | offset (sigma of 40 samples) | at most 8 mV | 5.99 mV | typ | schematic |
 | power | at most 4 uW | 0.73 uW | typ | schematic, extracted array |
 | power_stretch | at most 2 uW (stretch) | 0.73 uW | typ | schematic, extracted array |
-| sndr (worst of 200 draws) | at least 45 dB | 47.90 dB (slow_cold 48.02, fast_hot 48.23) | typ | model |
-| sndr_stretch | at least 48 dB (stretch) | 47.90 dB, missed at typ | typ | model |
+| sndr (worst of 200 draws) | at least 45 dB | 47.91 dB (slow_cold 48.02, fast_hot 48.23) | typ | model |
+| sndr_stretch | at least 48 dB (stretch) | 47.91 dB, missed at typ | typ | model |
 | agreement | at most 1 LSB | 0 LSB at typ and slow_cold, 1 LSB at 2 of 8 inputs at fast_hot | all three | model and schematic, extracted array |
 | logic_bench | 0 failures | 0 of 1329 conversions, around the model | | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | | RTL |
@@ -70,7 +71,7 @@ The project holds rows of its own beside these. The main ones:
 | Row | Limit | Value | Corner | View |
 | --- | --- | --- | --- | --- |
 | power_goal | at most 0.9 uW | 0.73 uW | typ | schematic, extracted array |
-| sleep_draw | at most 1 nW | 1.48 nW, not met (pending) | typ | schematic, extracted array |
+| sleep_draw | at most 1 nW | 1.30 nW, not met (pending) | typ | schematic, extracted array |
 | sleep_stress | at most 1.65 V on any switch device and the comparator's input pair | 1.55 V | fast_hot | schematic, extracted array |
 | sleep_codes, wakeup_code | 0 | 0 at every corner | all three | schematic, extracted array |
 | agreement_exact (target) | at least 7 of 8 inputs (stretch) | 8 at typ and slow_cold, 6 at fast_hot | all three | model and schematic, extracted array |
@@ -179,8 +180,8 @@ while asleep holds every output.
 | Bench | What it runs | Wall time, one corner, one thread |
 | --- | --- | --- |
 | converter | whole converter with the controller in d_cosim: reset, then 8 DC inputs back to back; then the block runs for the model and the model on the same inputs | about 11 min |
-| model_sndr | block runs (settling, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each, in four Icarus runs side by side | about 6 min, and 9 to 11 min of CPU |
-| settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 75 s |
+| model_sndr | block runs (steps on the conversion's path, switch, comparator noise, 3 offset samples, 200 copies of the array with a mismatch draw each), then 200 draws of the model, 4096 samples of a 49 kHz sine each, in four Icarus runs side by side | about 6 min, and 9 to 11 min of CPU |
+| settling | every stage stepped with d = 1 and d = 0 through kit buffers | about 35 s |
 | offset | comparator with its real load, one mismatch sample | about 15 s (40 samples at typical) |
 | held_plate | switches and comparator on held plates, brought back to balance through the bottom plates at 17 inputs | about 30 s |
 | switch | bootstrapped switch: Ron, droop at a rail and at mid-level, boost ratio, device stress with inputs and held plates from VSS to VDDA | about 25 s |
@@ -191,6 +192,11 @@ while asleep holds every output.
 | caps | capacitances of the extracted array by an AC run (signoff/cdac_array.toml) | a few seconds |
 | logic | Icarus: self-checking bench of the controller around the model, and the reset test | about 10 s, no corners |
 | flow | the controller through the stock OpenROAD flow, then OpenSTA at the slow and fast Liberty with a 5 % derate | about 2.5 min, no corners |
+
+The nominal block runs of the converter, model_sndr and model_ramp benches
+(steps, switch, comparator noise, offset and the array) are the same decks
+at the same corner, so within one sign-off run the first bench to reach one
+runs it and the others take its log.
 
 The converter bench drives the inputs through 1 kOhm with 1 pF at each pin,
 VREF through 200 Ohm and the clock through 100 Ohm with 1 ns edges. Every
