@@ -599,15 +599,19 @@ runs (steps, switch, comparator noise, offset and the array) at each corner.
   of 10 ns in place of 2 ns. Against the 2 ns runs of that first CI run,
   no settling figure or step size moved by more than 0.0003 LSB at any
   corner, and the typical run takes 35 s in place of about 75 s.
-- The converter, sleep and model_sndr benches may take 60 minutes.
 - The test files run side by side, 2 minutes in place of 6.
 - The sleep rows come first among the project's rows, because signoff
   starts the runs in the order of the rows that need them, and the sleep
-  bench is the longest after the converter.
+  bench is the longest after the converter. An earlier change had put the
+  sleep bench first in the list of benches, which changed nothing: in the
+  failed run it started 33 minutes in.
 
 The next CI run on a clean clone, with nothing else on the machine, passed
 in 23.1 minutes on 8 cores with 132.1 minutes of CPU (user time of
-``time bash .ci/run``).
+``time bash .ci/run``). A first mend had also let the converter, sleep and
+model_sndr benches run for 60 minutes. It hid the load rather than removing
+it, and was taken back: in the clean-clone run after it the longest of
+them, the converter at slow_cold, took 15 of its 30 minutes.
 
 Derates in one OpenSTA command
 ------------------------------
