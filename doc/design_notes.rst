@@ -528,6 +528,46 @@ The switch bench listed the upper gate pull-down's gate as sample_n, but
 it is driven by the late bottom-plate complement. The list now names
 bottom_n.
 
+Divider reservoirs and the first conversion after sleep
+-------------------------------------------------------
+
+The first conversion after a long sleep moved the comparator's common mode
+17.2 mV at slow_cold, over the 15 mV row. The two 0.49 pF reservoirs from
+the 3/4 and 1/4 taps to VSS (see "Step 7 with a divider of 8.8 MOhm")
+discharged while the divider slept and recharged through the 8.8 MOhm
+string during the conversion, and the step 7 and 8 plates resting on the
+taps lifted both top plates. One 0.24 pF cap_cmim between the two taps now
+holds the step 7 kick, which is differential, and leaves the taps' common
+mode to the string, which wakes within the sampling phase. The clean-clone
+CI run reads 12.2 mV at slow_cold with the same settling figures (0.053,
+0.043 and 0.040 LSB).
+
+Floating middle node of the switch at VDDA
+------------------------------------------
+
+With the input at VDDA onto a plate already at VDDA, both halves of the
+series switch stay off while the gate rises, and the gate and the rising
+well coupled the floating middle node up to 1.70 V at ss, 1.32 V, -40 C.
+The mid-level tie, whose gate is then at VSS, saw 1.70 V gate-drain. A
+minimum NMOS cascode with its gate on VDDA between the middle node and the
+tie takes the excess: 0.98 V on the tie and 1.43 V at most on the cascode.
+The switch bench now converts VDDA onto a plate at VDDA and VDDA less 0.1 V
+onto it. The first held-plate run with the cascode stopped at fast_hot with
+a time step too small in the isolation box at a quiet instant; a 0.2 fF
+wire load on the new node between the two devices, which its wire has
+anyway, let it through.
+
+Plates off rest after a reset in cycle 0
+----------------------------------------
+
+A reset in the first half of cycle 0 during back-to-back conversions
+returned the plates to rest only as the switches opened, with the plates
+still at the previous code, and put a top plate at 1.77 V in the model. The
+third release's controller had the same fault. The plates now return to
+rest on every edge that raises valid, with the switches off, so they are at
+rest whenever sample is high. The logic bench checks the plates at rest
+while sampling and resets 200 ns into cycle 0 after code 255.
+
 Sleep draw
 ----------
 

@@ -79,12 +79,12 @@ The project holds rows of its own beside these. The main ones:
 | preamp_memory | within 0.25 LSB | 0.004 LSB | slow_cold | schematic |
 | gain | 0.9 to 1.1 | 1.032 to 1.052 | all three | schematic, extracted array |
 | step1_size to step8_size | within 0.5 LSB of 64, 28, 16, 8, 4, 4, 2, 1 | step 1 63.89 to 64.20 LSB, step 7 1.91 to 1.95, step 8 1.00 to 1.08, every other step within 0.06 LSB | all three | schematic, extracted array |
-| halfcap_share | within 0.1 LSB | 0.037 LSB | fast_hot | extracted (`signoff run signoff/cdac_array.toml` of the third release; the array is unchanged) |
+| halfcap_share | within 0.1 LSB | 0.037 LSB | fast_hot | extracted (the same CI run's `signoff run signoff/cdac_array.toml`) |
 | held_plate_bend | within 0.05 LSB | 0.017 LSB | fast_hot | schematic |
 | switch_ron_flatness | at most 20 % | 10.1 % | slow_cold | schematic |
 | switch_droop | at most 0.25 LSB | 0.73 LSB, out of reach after three attempts (pending) | fast_hot | schematic |
 | switch_droop_mid | at most 0.25 LSB | 0.0015 LSB | fast_hot | schematic |
-| switch_stress_gs, _gd, _ds | at most 1.65 V, inputs and held plates from VSS to VDDA | 1.46 V; 1.44 V at ss, 1.32 V, -40 C (`signoff run signoff/switch_stress.toml`) | fast_hot | schematic |
+| switch_stress_gs, _gd, _ds | at most 1.65 V, inputs and held plates from VSS to VDDA | 1.46 V; 1.43 V at ss, 1.32 V, -40 C (the same CI run's `signoff run signoff/switch_stress.toml`) | fast_hot | schematic |
 | switch_gate_inversion | gate drive at least 0.8 V wherever gate-bulk passes 1.65 V | 0.86 V | slow_cold | schematic |
 | boost_gate_source, boost_gate_drain | at most 1.65 V | 1.14 V | fast_hot | schematic, extracted array |
 
