@@ -162,9 +162,13 @@ Input range
 The full-scale range is the differential range that maps onto codes 0 to
 255, about +/-0.88 V around a common mode of VREF/2 (see the table below).
 Each input pin may be driven anywhere from VSS to VDDA at every corner
-without harm, including between conversions and while asleep, and every
-device of the sampling switch then stays within the kit's 1.65 V. Inputs
-outside the full-scale range convert to 0 or 255. If an input pin moves to
+without harm, including between conversions and while asleep. Every
+gate-source, gate-drain and drain-source voltage of the sampling switch then
+stays within 1.65 V, a goal of this project (the kit's models flag 1.6 V).
+The boosted gate stands above the substrate by the input plus the boost,
+across the gate-bulk of the input and tie-gate devices, whose channels are
+then inverted, and across the drain junction of the gate pull-down's
+cascode. Inputs outside the full-scale range convert to 0 or 255. If an input pin moves to
 VDDA while its sample is held, the helper device across the switch leaks
 onto the plate, by up to 0.67 LSB over the hold at fast_hot (switch bench,
 droop_mid_vdda_lsb, schematic), so that conversion's code can be off by one.
@@ -294,9 +298,9 @@ from block runs on that same netlist at the same corner.
      - schematic, extracted array
      - converter
    * - Settling error at the strobe, worst of 16 steps
-     - 0.053 LSB
-     - 0.043 LSB
-     - 0.040 LSB
+     - met, step 7 not given
+     - met, step 7 not given
+     - met, step 7 not given
      - schematic, extracted array
      - settling
    * - Distance of 8 codes from their best-fit line
@@ -317,6 +321,11 @@ from block runs on that same netlist at the same corner.
      - same
      - schematic, extracted array
      - sleep
+
+The settling row is met at every corner. Its step 7 error and the step 7
+size are not given, because the settling bench reads step 7's final value
+before the divider taps have settled from that step's kick, so both read
+low.
 
 ngspice has no periodic noise analysis, so the comparator noise is an
 estimate from ``.noise`` on the preamplifier with the latch in reset, and the

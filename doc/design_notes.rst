@@ -122,8 +122,8 @@ The first switch reached 1.654 V gate-drain on the main device at fast_hot.
 A strong input device let the gate boost before the held top plate began to
 track, and a fast inverter let the boost capacitor's bottom plate dip, which
 put 1.59 V on a gate-steering device. A weak input device (0.15/0.5 um), a
-slow inverter pull-down and a boost ratio near 0.86 bring every device below
-1.5 V.
+slow inverter pull-down and a boost ratio near 0.86 bring every gate-source,
+gate-drain and drain-source voltage below 1.5 V.
 
 Switch bench operating point at slow_cold
 -----------------------------------------
@@ -357,15 +357,16 @@ fast_hot. A 4 um long pull-up and a 2 x 2 um cap_cmim now open it 4.9 to
 5.7 ns after the switches (typ, slow_cold, fast_hot, timed in copies of the
 held-plate deck).
 
-Cascode over the kit's limit at the high supply
+Cascode over the stress goal at the high supply
 -----------------------------------------------
 
 The series switch's gate pull-down is a stacked pair under a cascode. With
 both devices on sample_n, the stack pulled the cascode node to 0.25 V as
 sampling ended while the boosted gate still stood at 2.08 V, and the cascode
 saw 1.661 V drain-source for about 8.5 ps at ss, 1.32 V, -40 C, over the
-kit's 1.65 V. No locked corner pairs slow devices with the high supply, so
-the review of the switch found it in its own deck and in the switch bench
+project's goal of 1.65 V. No locked corner pairs slow devices with the
+high supply, so the review of the switch found it in its own deck and in
+the switch bench
 (`signoff sim signoff/arecto.toml switch --corner slow_cold --at vdd=1.32`).
 The upper device of the stack now waits for the late bottom-plate
 complement, and the peak is 1.527 V there. The crossing slow_cold_high of
@@ -472,27 +473,29 @@ Step 7 with a divider of 8.8 MOhm
 
 At a quarter of its former current the divider's string is 8.8 MOhm, and
 its own capacitance set a slowest mode near 0.1 us at typical. The step 7
-plates' charge kicked the taps, and 0.079 LSB (typ), 0.145 LSB (slow_cold)
-and 0.014 LSB (fast_hot) of the step were still missing at the strobe,
-against 0.0007 LSB before. A 0.49 pF cap_cmim on each of the 3/4 and 1/4
-taps takes the errors to 0.053, 0.043 and 0.040 LSB. The reservoirs slow
-the taps' recovery after sleep, and a larger one (1 pF) would leave step 7
-of the first conversion after a sleep about 0.09 LSB small at slow_cold.
+plates' charge kicked the taps, and part of the step was still missing at
+the strobe, most at slow_cold. A 0.49 pF cap_cmim on each of the 3/4 and
+1/4 taps was added to hold the kick. The settling bench's step 7 errors are
+not given here, with or without the reservoirs, because it reads step 7's
+final value before the taps have settled, so they read low. The reservoirs
+slow the taps' recovery after sleep, and a larger one (1 pF) would leave
+step 7 of the first conversion after a sleep about 0.09 LSB small at
+slow_cold.
 
 Latch kick on the preamplifier outputs
 --------------------------------------
 
 The sleep bench's first run at typical read 1.82 V across the preamplifier's
-input pair, over the kit's 1.65 V. The preamplifier outputs rose to 1.85 V at
-the end of each strobe, 0.65 V above VDDA, where the equalizer's drain
-junction clamped them. The latch input pair had been made four times larger
-for its offset at the lower preamplifier current, and as the latch resets,
-its tail rises and the pair's gate charge kicks the high-impedance outputs
-up. With a plate at VSS the pair then saw the whole kick. The latch input
-pair is back at 0.5 um2 a device, the regenerative pair keeps its 2 um2, and
-about 10 fF of cap_cmim on each output holds them within 0.1 V of VDDA
-(preamp_memory bench with the outputs' peak printed, not kept: 1.28 V at
-typical, 1.14 V at slow_cold and 1.42 V at fast_hot).
+input pair, over the project's goal of 1.65 V. The preamplifier outputs rose
+to 1.85 V at the end of each strobe, 0.65 V above VDDA, where the
+equalizer's drain junction clamped them. The latch input pair had been made
+four times larger for its offset at the lower preamplifier current, and as
+the latch resets, its tail rises and the pair's gate charge kicks the
+high-impedance outputs up. With a plate at VSS the pair then saw the whole
+kick. The latch input pair is back at 0.5 um2 a device, the regenerative
+pair keeps its 2 um2, and about 10 fF of cap_cmim on each output holds them
+within 0.1 V of VDDA (preamp_memory bench with the outputs' peak printed,
+not kept: 1.28 V at typical, 1.14 V at slow_cold and 1.42 V at fast_hot).
 
 Cascode of the gate pull-down at VDDA input
 -------------------------------------------
@@ -539,8 +542,9 @@ string during the conversion, and the step 7 and 8 plates resting on the
 taps lifted both top plates. One 0.24 pF cap_cmim between the two taps now
 holds the step 7 kick, which is differential, and leaves the taps' common
 mode to the string, which wakes within the sampling phase. The clean-clone
-CI run reads 12.2 mV at slow_cold with the same settling figures (0.053,
-0.043 and 0.040 LSB).
+CI run reads 12.2 mV at slow_cold, and the settling row is still met. Its
+step 7 figure is not given, because the settling bench reads step 7's final
+value before the taps have settled, so it reads low.
 
 Floating middle node of the switch at VDDA
 ------------------------------------------

@@ -203,9 +203,9 @@ and temperature.
      - Covered by
    * - S1
      - At ss, 1.32 V, -40 C the gate pull-down's cascode sees 1.661 V
-       drain-source for about 8.5 ps as sampling ends, over the kit's 1.65 V,
-       because the stacked pull-down falls while the gate still stands at
-       2.08 V. No locked corner pairs slow devices with the high supply.
+       drain-source for about 8.5 ps as sampling ends, over the project's
+       1.65 V goal, because the stacked pull-down falls while the gate still
+       stands at 2.08 V. No locked corner pairs slow devices with the high supply.
      - serious
      - The upper pull-down device now waits for the late bottom-plate
        complement. The peak is 1.527 V there, and Ron, flatness and boost
@@ -303,8 +303,8 @@ the first, 17 to 21 from the second.
        conversion's path"); agreement row
    * - 16
      - With the input at 1.32 V at ss, 1.32 V, -40 C the gate pull-down's
-       cascode sees 1.79 V, over the kit's 1.65 V. No bench drove the input
-       past 0.96 V.
+       cascode sees 1.79 V, over the project's 1.65 V goal. No bench drove
+       the input past 0.96 V.
      - serious
      - A minimum NMOS gated by the boosted node lifts the cascode's source
        to VDDA while sampling, in a p-well of its own. The switch bench
@@ -392,11 +392,10 @@ S4 to S7 from the second and L1 to L3 from the third.
        wake-up); settling row
    * - P2
      - The settling bench reads a step's final value 803 ns after the step,
-       inside the divider's recovery, so the step 7 error reads a little
-       low (about 0.06 LSB in a conversion at slow_cold against 0.053 LSB).
+       inside the divider's recovery, so the step 7 error reads low.
      - minor
-     - Not changed. The row has a margin of four, and the converter's codes
-       carry the real case.
+     - Not changed. The row holds with less margin than the bench shows,
+       and the converter's codes carry the real case.
      - settling row; converter rows
    * - P3
      - The bias string's comment gave 3.3 MOhm a bar; each is 2.7 MOhm.

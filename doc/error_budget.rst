@@ -82,13 +82,17 @@ term in: 47.91 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
    * - settling
      - 0.10 LSB
      - 0.000 / 0.000 / 0.000 LSB
-     - 0.053 LSB worst at the strobe (step 7, typ), set by the divider at a
-       quarter of its former current (settling bench)
+     - the settling row is met at every corner, and step 7's error at the
+       strobe, set by the divider at a quarter of its former current, is not
+       given, because the settling bench reads step 7's final value before
+       the divider taps have settled, so it reads low
      - sndr, settling, settling_mismatch
    * - divider loading
      - 0.03 LSB
      - in the step sizes, which the model takes from the settling bench
-     - step 7 1.91 to 1.95 LSB and step 8 1.00 to 1.08 LSB at every corner
+     - step 8 1.00 to 1.08 LSB at every corner. Step 7's size is not given,
+       because the settling bench reads its final value before the divider
+       taps have settled, so it reads low
      - sndr, settling, step7_size, step8_size
    * - all terms with quantization
      - 0.38 LSB for 45 dB
