@@ -168,10 +168,11 @@ stays within 1.65 V, a goal of this project (the kit's models flag 1.6 V).
 The boosted gate stands above the substrate by the input plus the boost,
 across the gate-bulk of the input and tie-gate devices, whose channels are
 then inverted, and across the drain junction of the gate pull-down's
-cascode. Inputs outside the full-scale range convert to 0 or 255. If an input pin moves to
-VDDA while its sample is held, the helper device across the switch leaks
-onto the plate, by up to 0.67 LSB over the hold at fast_hot (switch bench,
-droop_mid_vdda_lsb, schematic), so that conversion's code can be off by one.
+cascode. Inputs outside the full-scale range convert to 0 or 255. If an
+input pin moves to VDDA while its sample is held, the helper device across
+the switch leaks onto the plate, by up to 0.67 LSB over the hold at fast_hot
+(switch bench, droop_mid_vdda_lsb, schematic), so that conversion's code can
+be off by one.
 
 Electrical characteristics
 --------------------------

@@ -543,8 +543,8 @@ taps lifted both top plates. One 0.24 pF cap_cmim between the two taps now
 holds the step 7 kick, which is differential, and leaves the taps' common
 mode to the string, which wakes within the sampling phase. The clean-clone
 CI run reads 12.2 mV at slow_cold, and the settling row is still met. Its
-step 7 figure is not given, because the settling bench reads step 7's final
-value before the taps have settled, so it reads low.
+step 7 figure is not given, for the reason in "Step 7 with a divider of
+8.8 MOhm".
 
 Floating middle node of the switch at VDDA
 ------------------------------------------

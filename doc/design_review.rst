@@ -205,7 +205,8 @@ and temperature.
      - At ss, 1.32 V, -40 C the gate pull-down's cascode sees 1.661 V
        drain-source for about 8.5 ps as sampling ends, over the project's
        1.65 V goal, because the stacked pull-down falls while the gate still
-       stands at 2.08 V. No locked corner pairs slow devices with the high supply.
+       stands at 2.08 V. No locked corner pairs slow devices with the high
+       supply.
      - serious
      - The upper pull-down device now waits for the late bottom-plate
        complement. The peak is 1.527 V there, and Ron, flatness and boost

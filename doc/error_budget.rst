@@ -82,17 +82,15 @@ term in: 47.91 dB at typ, 48.02 dB at slow_cold and 48.23 dB at fast_hot.
    * - settling
      - 0.10 LSB
      - 0.000 / 0.000 / 0.000 LSB
-     - the settling row is met at every corner, and step 7's error at the
-       strobe, set by the divider at a quarter of its former current, is not
-       given, because the settling bench reads step 7's final value before
-       the divider taps have settled, so it reads low
+     - met at every corner (settling bench). Step 7's error at the strobe is
+       not given, because the bench reads step 7's final value before the
+       divider taps have settled, so it reads low
      - sndr, settling, settling_mismatch
    * - divider loading
      - 0.03 LSB
      - in the step sizes, which the model takes from the settling bench
-     - step 8 1.00 to 1.08 LSB at every corner. Step 7's size is not given,
-       because the settling bench reads its final value before the divider
-       taps have settled, so it reads low
+     - step 8 1.00 to 1.08 LSB at every corner. Step 7's size is not given
+       and reads low, for the reason in the settling entry
      - sndr, settling, step7_size, step8_size
    * - all terms with quantization
      - 0.38 LSB for 45 dB
